@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CONFIGS = $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup rtl table test test-scripts test-rtl signoff pending clean
+
+all: rtl
+
+# TOOLS
+setup:
+	@scripts/check_tools.sh
+
+# LOGIC
+rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp
+
+build/rtl/window_counter.vvp: rtl/window_counter.sv | setup
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/rtl/window_counter_gates.json: rtl/window_counter.sv scripts/synth_counter.tcl | setup
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth_counter.tcl > /dev/null
+
+build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# MAIN JOB: the channel at typical, printing its count table
+table: rtl
+	signoff sim signoff/taycap.toml table --corner tt
+
+# TESTS
+# The project's own tests, then every signoff configuration in full.
+test: rtl test-scripts test-rtl
+	$(MAKE) signoff
+
+test-scripts:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test-rtl: build/rtl/window_counter.vvp
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/counter_smoke.vvp tests/cases/counter_smoke.sv rtl/window_counter.sv
+	vvp -n build/rtl/counter_smoke.vvp | tee build/rtl/counter_smoke.log
+	grep -q '^counter_smoke: pass' build/rtl/counter_smoke.log
+
+# SIGN-OFF
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+taycap ripple: 20 pF panel, one clean window, then windows with supply ripple
+.include ../spice/channel.sp
+.include bench_sources.inc
+.include logic_pins.inc
+xchan e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 dout clkout rstout avdd 0 dvdd 0 channel
+.include counter_cosim.inc
+
+* RIPPLE FROM THE START OF THE SECOND WINDOW
+.param ripple_amp=0.05 ripple_hz=1e4 ripple_deg=0 ripple_windows=4 ripple_start=36u
+
+* PANELS
+ce0 e0 0 20p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+rsel0 0 sel0 10k
+rsel1 0 sel1 10k
+
+.csparam windows = {1 + ripple_windows}
+.include window_samples.inc
+.end

@@ -1,0 +1,35 @@
+* WINDOW SAMPLES FOR benches/windows.py
+* The deck sets windows and logic_high by .csparam. Each window's count is read 0.8 us into the
+* next reset cycle, once the counter has registered it on the falling edge.
+* Margins are read 300 ns into cycles 1 to 32, while x is isolated for the decision.
+.control
+save v(xchan.x) v(vth) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(touch) v(ready)
+save v(avdd_src) v(dvdd_src) i(vmeas_avdd) i(vmeas_dvdd)
+let tstop = 3u + 33u*windows + 1u
+tran 10n $&tstop 0 10n
+echo "high $&logic_high" > samples.txt
+let window = 0
+while window < windows
+  let start = 3u + 33u*window
+  let cycle = 1
+  while cycle <= 32
+    let at = start + 1u*cycle + 300n
+    meas tran vx find v(xchan.x) at=$&at
+    meas tran vt find v(vth) at=$&at
+    let margin = vx - vt
+    echo "margin $&window $&cycle $&margin" >> samples.txt
+    let cycle = cycle + 1
+  end
+  let at = start + 33u + 800n
+  meas tran b0 find v(count0) at=$&at
+  meas tran b1 find v(count1) at=$&at
+  meas tran b2 find v(count2) at=$&at
+  meas tran b3 find v(count3) at=$&at
+  meas tran b4 find v(count4) at=$&at
+  meas tran b5 find v(count5) at=$&at
+  meas tran flag find v(touch) at=$&at
+  meas tran registered find v(ready) at=$&at
+  echo "window $&window $&b0 $&b1 $&b2 $&b3 $&b4 $&b5 $&flag $&registered" >> samples.txt
+  let window = window + 1
+end
+.endc

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was broken by reviews that worked concrete cases through it (headroom, range,
+timing, start-up and the CPU time of the longest run) at the worst corner. Each finding
+below held for the plan. The table gives the failing case, how serious it is, what was
+changed and which test or run now covers it. Figures quoted as results name the run that
+made them in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cpy of 65 fF at the slow corner (Cs 0.825 pF) moves the 20 pF count from 8 to 9,
+       so a touch threshold of 9 flags an untouched panel. The first Cpy budget left out
+       the inner nodes of switched-in units and the injected charge.
+     - serious
+     - Cpy budget of 45 fF at code 2 counting every node that swings between AVDD and Vx,
+       near-minimum select switches, threshold pin at 10 in the function rows.
+     - Row ``sampler_cpy`` of the sampler bench (fitted Cpy at code 2, typical corner);
+       the table bench's ``margin_mv`` (least distance of Vx from vth) at every corner.
+   * - R2
+     - The benches as first planned needed about 216 window-runs, which does not fit the
+       CI time at 60 s a window.
+     - serious
+     - No settling window (three cycles before the first reset), about 156 window-runs.
+     - Seconds per window of each bench and the whole CI time, in the README's
+       verification section.
+   * - R3
+     - A deselected electrode floats at its last Vx. If sel changes well before the
+       reset ends, the new panel starts charged and counts wrong (30 pF counts 5, not 3).
+     - serious
+     - sel changes within 20 ns after rst rises; selector plus S5 under 2 kohm at slow,
+       so 50 pF falls from 2 V below 0.1 mV within cycle 0.
+     - The table bench starts every electrode at 2 V and scans four panels; its counts are
+       held by the count rows and ``function_corners``.
+   * - R4
+     - With S2 closed from the start of ph1, z is driven by the previous decision until
+       the new one is valid. A stale one kicks y 0.4 to 0.8 V above AVDD through Cs and
+       drags parked top plates below ground.
+     - serious
+     - ph1 rises about 130 ns after ph2 falls (a 1 uA ramp on a MIM capacitor, at least
+       125 ns at every corner), clkc 10 ns after ph2 falls; the park NMOS is several times
+       stronger than S4.
+     - Rows ``sampler_y_overshoot`` (at most 300 mV above AVDD) and
+       ``sampler_top_plates`` (at least -300 mV), fast corner, codes 0, 2 and 7.
+   * - R5
+     - A 12.6 um unit is 240 fF, so Cs at code 2 is 4 % low and the 30 pF count drops to
+       the edge of its band.
+     - minor
+     - 12.86 um square units (250 fF).
+     - Rows ``sampler_cs_code0``, ``sampler_cs_code2`` and ``sampler_cs_code7`` (within
+       1 % at the typical corner).
+   * - R6
+     - All eight bottom plates sit on z (about 2 pF at every code), and a 24 kohm path
+       gives fewer than ten time constants in a shortened ph1.
+     - minor
+     - z load stated as 2 pF; y and z paths well under 15 kohm; residual criterion of
+       0.1 % of the charge on Cs.
+     - Row ``sampler_residual``, slow corner, codes 0, 2 and 7.
+   * - Q1
+     - Panel separation and offset sigma are required on the extracted layout too, but
+       the only planned rows judge schematics, so a layout that unbalances the comparator
+       or loads x could miss either requirement while both rows pass.
+     - serious
+     - Configurations of kind analog for the drawn sampler and comparator, running pair
+       with the extracted sampler and comparator in the channel, and offset on the
+       extracted comparator, at every corner and with the same limits; their runs join the
+       CI budget.
+     - Not built yet: the layout comes with the drawn cells. Listed in signoff/pending.
+
+Changes after review
+--------------------
+
+The phase generator's ph1 delay is a 75 fF MIM ramp discharged by a 1 uA copy of the
+bench bias, so the phase generator takes the ibias net as an extra port. The comparator's
+bias diode therefore feeds a third branch, which draws current only while the ramp falls.
