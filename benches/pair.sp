@@ -18,5 +18,6 @@ rsel0 sel0_src sel0 10k
 rsel1 0 sel1 10k
 
 .csparam windows = 2
+.csparam tmax = 10n
 .include window_samples.inc
 .end

@@ -18,7 +18,10 @@ ce3 e3 0 10p
 rsel0 0 sel0 10k
 rsel1 0 sel1 10k
 
+* A 2 ns step limit: with the standard cells in the deck, a 10 ns limit ended in a
+* 'timestep too small' stall 0.75 ns after the clock edge at 8 us (doc/failures.md).
 .csparam windows = 1
+.csparam tmax = 2n
 .include window_samples.inc
 
 * POWER OVER THE WHOLE WINDOW

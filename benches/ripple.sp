@@ -16,6 +16,11 @@ ce3 e3 0 10p
 rsel0 0 sel0 10k
 rsel1 0 sel1 10k
 
-.csparam windows = {1 + ripple_windows}
+* One clean window, then the rippled ones
+.csparam rippled = {ripple_windows}
+.csparam tmax = 10n
+.control
+let windows = rippled + 1
+.endc
 .include window_samples.inc
 .end

@@ -20,5 +20,6 @@ rsel0 sel0_src sel0 10k
 rsel1 sel1_src sel1 10k
 
 .csparam windows = 4
+.csparam tmax = 10n
 .include window_samples.inc
 .end

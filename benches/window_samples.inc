@@ -1,12 +1,13 @@
 * WINDOW SAMPLES FOR benches/windows.py
-* The deck sets windows and logic_high by .csparam. Each window's count is read 0.8 us into the
-* next reset cycle, once the counter has registered it on the falling edge.
+* The deck sets windows, logic_high and tmax (the step limit) by .csparam. Each window's
+* count is read 0.8 us into the next reset cycle, once the counter has registered it on the
+* falling edge.
 * Margins are read 300 ns into cycles 1 to 32, while x is isolated for the decision.
 .control
 save v(xchan.x) v(vth) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(touch) v(ready)
 save v(avdd_src) v(dvdd_src) i(vmeas_avdd) i(vmeas_dvdd)
 let tstop = 3u + 33u*windows + 1u
-tran 10n $&tstop 0 10n
+tran 10n $&tstop 0 $&tmax
 echo "high $&logic_high" > samples.txt
 let window = 0
 while window < windows
