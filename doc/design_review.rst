@@ -31,7 +31,9 @@ made them in the README's results table.
      - serious
      - No settling window (three cycles before the first reset), about 156 window-runs.
      - Seconds per window of each bench and the whole CI time, in the README's
-       verification section.
+       verification section. Still open: the CI run of 2026-12-24 measured about 350 s
+       a window and 108 minutes for the whole of CI, so the 30-minute aim is
+       missed; listed in signoff/pending.
    * - R3
      - A deselected electrode floats at its last Vx. If sel changes well before the
        reset ends, the new panel starts charged and counts wrong (30 pF counts 5, not 3).

@@ -15,21 +15,26 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads), at the typical corner unless stated. The run that made each one is named beside it; `signoff sim` runs are `signoff sim signoff/taycap.toml BENCH --corner CORNER`.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads); none is from an extracted layout yet. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 59de4a3 with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN), and **by hand** is the power deck that signoff generates, run alone in ngspice at tt.
 
-| Figure | Limit | Result | Run |
+| Row | Limit | Result | Run |
 |---|---|---|---|
-| Count of 10, 20, 30, 50 pF (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 12, 7, 3, 0 | `signoff sim` table, tt |
-| Largest count rise with Cp | 0 | 0 | `signoff sim` table, tt |
-| Touch flag errors (threshold 10) | 0 | 0 | `signoff sim` table, tt |
-| Least distance of Vx from vth at a decision | (recorded) | 0.068 mV | `signoff sim` table, tt |
-| Comparator offset sigma, 30 samples | ≤ 10 mV | 3.77 mV (tt), 3.70 mV (slow) | `signoff sim` offset, tt and slow |
-| Cs error at codes 0, 2, 7 | ±1 % | −0.39 %, −0.19 %, +0.01 % | `signoff sim` sampler, tt |
-| Cpy at code 2 | ≤ 45 fF | 33.6 fF | `signoff sim` sampler, tt |
-| y above AVDD, lowest top plate | ≤ 300 mV, ≥ −300 mV | 140 mV, −131 mV (at tt) | `signoff sim` sampler, tt |
-| Residual at the end of a phase | ≤ 0.1 % | 0.00003 % (at tt) | `signoff sim` sampler, tt |
+| Count of 10, 20, 30, 50 pF at tt (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 12, 7, 3, 0 | CI, table, tt |
+| Largest count rise with Cp, tt / slow / fast | 0 | 0 / 0 / 0 | CI, table |
+| Touch flag errors, threshold 10 (function_typical, function_corners) | 0 | 0 at tt, slow and fast | CI, table |
+| Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.068 / 5.98 / 0.267 mV | CI, table |
+| Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 (9, 7) / 2 (10, 8) / 3 (9, 6) | CI, pair |
+| Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in 15 samples, 3 in one | CI, pair |
+| 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 (count 7 at tt, 8 at slow) | CI, ripple |
+| 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
+| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 3.77 / 3.70 / 3.89 mV | CI, offset |
+| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD); not measured in CI (signoff/pending) | by hand, power, tt |
+| Cs error at codes 0, 2, 7, tt | ±1 % | −0.39 %, −0.19 %, +0.01 % | CI, sampler |
+| Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
+| y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
+| Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
 
-The rows at the other corners, under mismatch and under supply ripple are judged by `signoff run` in CI, and what is not met yet is listed in signoff/pending.
+The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
 
 ## Running it
 
@@ -90,16 +95,22 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 |---|---|---|
 | unit2_decoded_from_code0 | unit 2 of the Cs bank decoded from code0 in place of code1, so Cs at code 2 is 0.5 pF | `sampler_cs_code2`, typical corner |
 
-The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
+In the CI run above the fault was caught: the patched copy failed `sampler_cs_code2` (faults: 1 of 1 items passed, 591 s). The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
 
 ### Run time
 
-Measured on this machine, one ngspice thread a run:
+Seconds of one ngspice thread, measured in the CI run above with eight runs side by side on this machine's eight cores (each run's time from its deck to its last log line), except power:
 
-| Bench | Simulated | Seconds | Seconds a window | Run |
-|---|---|---|---|---|
-| table | 4 windows, 136 us | 1157 | 289 | `signoff sim` table, tt |
-| sampler | 6 runs of 18.5 us | 626 | 104 a run | `signoff sim` sampler, tt |
-| offset | 90 us of the comparator alone | about 20 a sample | | `signoff sim` offset, tt |
+| Bench | Runs | Simulated a run | Seconds a run | Seconds a window | Run |
+|---|---|---|---|---|---|
+| table | 3 corners | 4 windows, 136 us | 1383 to 1429 | about 355 | CI |
+| pair | 3 corners, 16 samples | 2 windows, 70 us | 746 to 793 | about 390 | CI |
+| ripple | 2 frequencies at 2 corners | 5 windows, 169 us | 1636 to 1759 | about 350 | CI |
+| ripple at 30 kHz (stretch) | 4 phases at 2 corners | 2 windows, 70 us | 620 to 767 | about 350 | CI |
+| offset | 30 samples at 3 corners | the comparator alone, 90 us | about 20 | | CI |
+| sampler | 3 corners | 6 share runs of 18.5 us | 657 to 674 | | CI |
+| power | tt | 1 window, 37 us | 3144 | 3144 | by hand, with up to five other runs beside it |
 
-A window of the whole channel costs about 290 s of a core, five times the 60 s that the plan allowed. Backward Euler at the bound that stays clear of the stalls takes about 1,900 accepted time points a cycle, and each point costs about 1 ms for some 230 PSP devices. What would bring it down: a kit PSP build without the stalls, so that Gear order 2 could be used (about three times faster in the runs that finished), and fewer static devices in the simulation (the Cs decoder and the selector decoder are a third of the devices, though they never switch within a run).
+A window of the whole channel costs about 350 s of a core, six times the 60 s of the CPU budget in the taycap architecture (Budgets), and the power bench's window costs 52 minutes. Backward Euler at the bound that stays clear of the stalls takes about 1,900 accepted time points a cycle, and each point costs about 1 ms for some 230 PSP devices; the power bench adds some 1,100 standard-cell transistors, all evaluated at every one of the channel's time points. What would bring it down: a kit PSP build without the stalls, so that Gear order 2 could be used (about three times faster in the runs that finished); fewer static devices in the simulation (the Cs decoder and the selector decoder are a third of the channel's devices, though they never switch within a run); and, for power, the counter's DVDD current taken from a run of the standard cells alone, driven by the decisions of a channel run, beside the channel's own run.
+
+The whole of `.ci/run` took 108 minutes (6469 s) in the run above, against an aim of 30. In that run the power deck stopped at its 30-minute limit (signoff/pending). `signoff run` starts its runs in the order of the specification's rows, eight at a time, so the power run starts only after the pair, table, ripple and offset runs, and the planted fault's run follows the whole specification.
