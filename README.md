@@ -55,7 +55,7 @@ make test
 | rtl/ | window_counter.sv |
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (a copy), the project's configuration and the pending list |
-| scripts/ | the counter's synthesis and its SPICE netlister |
+| scripts/ | the counter's synthesis and its SPICE netlister, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
 | doc/ | design review and design failures |
 
@@ -86,6 +86,22 @@ All benches integrate with backward Euler (ngspice method=gear, maxord=1) at rel
 ### Stability and start-up
 
 The channel has no feedback amplifier and no self-biased block: the comparator's tail and the phase generator's ramp current are mirrored from the 2 uA that the bench sinks into ibias, so there is no loop whose stability or start-up needs a run of its own.
+
+### Layout rule checks
+
+Two scripts measure a rule on a GDS's flattened top cell with klayout.db and print the worst figure. They need a Python with the klayout module (`$PYTHON_EXE` on this machine), and so do their tests in tests/test_layout_rules.py.
+
+```
+$PYTHON_EXE scripts/check_latchup.py LAYOUT.gds CELL
+$PYTHON_EXE scripts/check_wide_spacing.py LAYOUT.gds CELL
+```
+
+| Script | Figure | Limit |
+|---|---|---|
+| check_latchup.py | `lu_b_worst_um`, the largest distance from any point of N+ Activ in PWell to a contacted p+ substrate tie | ≤ 20 um (LU.b) |
+| check_wide_spacing.py | `wide_spacing_worst_margin_um`, the least space minus the rule beside wide lines: M1.e, M2.e to M5.e, M1.f to M5.f and TM2.bR | ≥ 0 |
+
+The layers are derived as in the kit's DRC deck. The kit's LU.b only flags an N+ shape that has no part within 20 um of a tie, while check_latchup.py holds every point of it to the limit. The distance is found by growing the ties with a 128-sided polygon inside the circle, so it can read high by at most 0.03 %. Spaces up to twice each rule are searched, and a layer with no wide line beside a neighbour is listed as having no case. Each script exits with 0 when the rule holds and 1 when it is broken. It exits with 2 when it cannot judge, for example when the GDS is missing or unreadable, the cell is absent, or the layout has no N+ Activ outside NWell or no metal.
 
 ### Planted faults
 
