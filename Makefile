@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+export PYTHON_EXE ?= /opt/eda/bin/python3
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl lvs table test test-scripts test-rtl signoff pending clean
 
-all: rtl
+all: rtl lvs
 
 # TOOLS
 setup:
@@ -26,6 +27,18 @@ build/rtl/window_counter_gates.json: rtl/window_counter.sv scripts/synth_counter
 
 build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# LVS SOURCES OF THE DRAWN BLOCKS
+# The hand-written schematics less their estimated wire loads
+lvs: build/lvs/sampler.sp build/lvs/comparator.sp
+
+build/lvs/sampler.sp: spice/sampler.sp spice/csbank.sp spice/tgate.sp scripts/lvs_source.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/lvs_source.py $@ spice/sampler.sp spice/csbank.sp spice/tgate.sp
+
+build/lvs/comparator.sp: spice/comparator.sp scripts/lvs_source.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/lvs_source.py $@ spice/comparator.sp
 
 # MAIN JOB: the channel at typical, printing its count table
 table: rtl

@@ -1,4 +1,4 @@
-taycap sampler: sampler and comparator alone at codes 0, 2 and 7
+taycap sampler: sampler and comparator alone at one Cs code
 .include ../spice/phasegen.sp
 .include ../spice/tgate.sp
 .include ../spice/csbank.sp
@@ -19,63 +19,58 @@ xcwd d 0 cparasitic c=8f
 cref x 0 3p
 
 .csparam supply = {vdd}
+.csparam unit_code = {code}
 .control
 save v(x) v(avdd) v(d) v(xsam.y) v(xsam.z)
 save v(xsam.xbank.top1) v(xsam.xbank.top2) v(xsam.xbank.top3) v(xsam.xbank.top4)
 save v(xsam.xbank.top5) v(xsam.xbank.top6) v(xsam.xbank.top7)
 echo "" > sampler.txt
-foreach code 0 2 7
-  let bit0 = supply*($code - 2*floor($code/2))
-  let bit1 = supply*(floor($code/2) - 2*floor($code/4))
-  let bit2 = supply*floor($code/4)
-  alter vcode0 dc = $&bit0
-  alter vcode1 dc = $&bit1
-  alter vcode2 dc = $&bit2
-  echo "code $code $&supply" >> sampler.txt
-  foreach ratio 4 8
-    let reference = $ratio*0.25p*(1 + $code)
-    alter cref = $&reference
-    tran 10n 18.5u 0 10n
+let code_now = unit_code
+set code = "$&code_now"
+echo "code $code $&supply" >> sampler.txt
+foreach ratio 4 8
+  let reference = $ratio*0.25p*(1 + $code)
+  alter cref = $&reference
+  tran 10n 18.5u 0 10n
 
-    * shares of cycles 1 to 14 after the reset in cycle 0 (3 us)
-    let cycle = 1
-    while cycle <= 14
-      let at = 3u + 1u*cycle + 300n
-      let next = at + 1u
-      meas tran decision find v(d) at=$&at
-      meas tran previous find v(x) at=$&at
-      meas tran present find v(x) at=$&next
-      echo "share $code $&reference $&decision $&previous $&present" >> sampler.txt
+  * shares of cycles 1 to 14 after the reset in cycle 0 (3 us)
+  let cycle = 1
+  while cycle <= 14
+    let at = 3u + 1u*cycle + 300n
+    let next = at + 1u
+    meas tran decision find v(d) at=$&at
+    meas tran previous find v(x) at=$&at
+    meas tran present find v(x) at=$&next
+    echo "share $code $&reference $&decision $&previous $&present" >> sampler.txt
 
-      let at = 3u + 1u*cycle + 490n
-      meas tran y_ph1 find v(xsam.y) at=$&at
-      meas tran z_ph1 find v(xsam.z) at=$&at
-      meas tran d_ph1 find v(d) at=$&at
-      meas tran avdd_ph1 find v(avdd) at=$&at
-      let at = 3u + 1u*cycle + 995n
-      meas tran y_ph2 find v(xsam.y) at=$&at
-      meas tran x_ph2 find v(x) at=$&at
-      meas tran z_ph2 find v(xsam.z) at=$&at
-      let y_error1 = avdd_ph1 - y_ph1
-      let z_error1 = d_ph1 - z_ph1
-      let y_error2 = y_ph2 - x_ph2
-      echo "residual $code $&y_error1 $&z_error1 $&y_error2 $&z_ph2" >> sampler.txt
-      let cycle = cycle + 1
-    end
-
-    * excursions after the first reset
-    let y_rise = v(xsam.y) - v(avdd)
-    meas tran y_most max y_rise from=4u to=18.5u
-    meas tran top1_least min v(xsam.xbank.top1) from=4u to=18.5u
-    meas tran top2_least min v(xsam.xbank.top2) from=4u to=18.5u
-    meas tran top3_least min v(xsam.xbank.top3) from=4u to=18.5u
-    meas tran top4_least min v(xsam.xbank.top4) from=4u to=18.5u
-    meas tran top5_least min v(xsam.xbank.top5) from=4u to=18.5u
-    meas tran top6_least min v(xsam.xbank.top6) from=4u to=18.5u
-    meas tran top7_least min v(xsam.xbank.top7) from=4u to=18.5u
-    echo "excursion $code $&y_most $&top1_least $&top2_least $&top3_least $&top4_least $&top5_least $&top6_least $&top7_least" >> sampler.txt
-    destroy all
+    let at = 3u + 1u*cycle + 490n
+    meas tran y_ph1 find v(xsam.y) at=$&at
+    meas tran z_ph1 find v(xsam.z) at=$&at
+    meas tran d_ph1 find v(d) at=$&at
+    meas tran avdd_ph1 find v(avdd) at=$&at
+    let at = 3u + 1u*cycle + 995n
+    meas tran y_ph2 find v(xsam.y) at=$&at
+    meas tran x_ph2 find v(x) at=$&at
+    meas tran z_ph2 find v(xsam.z) at=$&at
+    let y_error1 = avdd_ph1 - y_ph1
+    let z_error1 = d_ph1 - z_ph1
+    let y_error2 = y_ph2 - x_ph2
+    echo "residual $code $&y_error1 $&z_error1 $&y_error2 $&z_ph2" >> sampler.txt
+    let cycle = cycle + 1
   end
+
+  * excursions after the first reset
+  let y_rise = v(xsam.y) - v(avdd)
+  meas tran y_most max y_rise from=4u to=18.5u
+  meas tran top1_least min v(xsam.xbank.top1) from=4u to=18.5u
+  meas tran top2_least min v(xsam.xbank.top2) from=4u to=18.5u
+  meas tran top3_least min v(xsam.xbank.top3) from=4u to=18.5u
+  meas tran top4_least min v(xsam.xbank.top4) from=4u to=18.5u
+  meas tran top5_least min v(xsam.xbank.top5) from=4u to=18.5u
+  meas tran top6_least min v(xsam.xbank.top6) from=4u to=18.5u
+  meas tran top7_least min v(xsam.xbank.top7) from=4u to=18.5u
+  echo "excursion $code $&y_most $&top1_least $&top2_least $&top3_least $&top4_least $&top5_least $&top6_least $&top7_least" >> sampler.txt
+  destroy all
 end
 .endc
 .end

@@ -2,7 +2,8 @@
 
 * BIAS
 xbias ibias ibias avss avss sg13_hv_nmos w=2u l=2u       $ long L for a clean 1:2 ratio
-xtail tail ibias avss avss sg13_hv_nmos w=2u l=2u m=2    $ 4 uA tail, two copies of the diode
+xtail_a tail ibias avss avss sg13_hv_nmos w=2u l=2u      $ 4 uA tail as two copies of the diode,
+xtail_b tail ibias avss avss sg13_hv_nmos w=2u l=2u      $ separate instances so each draws its own mismatch
 
 * PREAMPLIFIER
 xpair_p amp_inp inp tail avss sg13_hv_nmos w=8u l=1u ng=2    $ 8 um2 for 3.5 mV of pair offset
