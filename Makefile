@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl lvs table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl lvs layout core table test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -39,6 +39,25 @@ build/lvs/sampler.sp: spice/sampler.sp spice/csbank.sp spice/tgate.sp scripts/lv
 build/lvs/comparator.sp: spice/comparator.sp scripts/lvs_source.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/lvs_source.py $@ spice/comparator.sp
+
+# DRAWN CORE
+# The GDS and its pictures are built here and never committed. The core configuration
+# stays out of CI until the window cost fits the CPU budget (signoff/pending).
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout: build/layout/sampler.png build/layout/comparator.png
+
+build/layout/sampler.gds build/layout/comparator.gds &: layout/core.py layout/sampler_cell.py layout/comparator_cell.py
+	$(KLAYOUT) -r layout/core.py -rd folder=build/layout
+
+build/layout/%.png: build/layout/%.gds layout/render.py
+	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@
+
+core: layout lvs
+	for cell in sampler comparator; do \
+	    $(PYTHON_EXE) scripts/check_latchup.py build/layout/$$cell.gds $$cell && \
+	    $(PYTHON_EXE) scripts/check_wide_spacing.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
+	signoff run layout/core.toml
 
 # MAIN JOB: the channel at typical, printing its count table
 table: rtl

@@ -71,11 +71,70 @@ made them in the README's results table.
        the only planned rows judge schematics, so a layout that unbalances the comparator
        or loads x could miss either requirement while both rows pass.
      - serious
-     - Configurations of kind analog for the drawn sampler and comparator, running pair
-       with the extracted sampler and comparator in the channel, and offset on the
-       extracted comparator, at every corner and with the same limits; their runs join the
-       CI budget.
-     - Not built yet: the layout comes with the drawn cells. Listed in signoff/pending.
+     - A configuration of kind analog (signoff/core.toml) for the drawn sampler and
+       comparator, with the rows separation_15_21_extracted and
+       comparator_offset_sigma_extracted of the locked core limits.
+     - Rows ``separation_15_21_extracted`` and ``comparator_offset_sigma_extracted`` of
+       the core configuration. Not run yet: the core configuration waits for the window
+       cost (row S1) and stands in signoff/pending.
+   * - S1
+     - A window of the channel costs about 350 s of a core against the 60 s of the CPU
+       budget, and CI took 108 of its 120 minutes on 8 cores, so nothing more fits and a
+       2-core machine would overrun.
+     - serious
+     - Three attempts on the window cost: the trapezoidal rule at trtol 1, Gear order 2 at
+       trtol 1, and the Cs bank as binary groups (doc/failures.md). None reaches 60 s;
+       the power deck's run is cut to 5 minutes so that it no longer holds CI for 30.
+     - The README's run-time table and the clean-clone CI run it names. Still open:
+       ``window_cost`` and ``ci_time`` in signoff/pending.
+   * - S2
+     - The power row is never judged in CI, because its deck needs 52 minutes of a core.
+     - serious
+     - A two-run power bench (the channel window, then the replayed d, clk and rst into
+       the down-shifters and the standard-cell counter). Not built yet.
+     - Row ``power``. Still open in signoff/pending.
+   * - S3
+     - The comparator's tail was one device with m=2, so both copies of the bias diode
+       drew one mismatch sample and the offset sigma read low.
+     - minor
+     - The tail is two separate instances.
+     - Row ``comparator_offset_sigma`` (30 samples at tt, slow and fast).
+   * - N1
+     - About 170 window-runs at 350 s are about 1,000 core-minutes, past the 120-minute
+       limit on 8 cores before the layout checks.
+     - serious
+     - The core configuration joins CI only when window-runs times the measured window
+       cost is under 200 core-minutes.
+     - The README's run-time table. The gate is not met, so the core configuration is not
+       in CI (``window_cost`` in signoff/pending).
+   * - N2
+     - A fault on model_agreement would rerun the model bench at all three corners.
+     - serious
+     - The model's fault is to fail a short project row at tt alone.
+     - Not built yet: ``fault_circuit_model`` in signoff/pending.
+   * - N3
+     - Once drawn, the schematics of the sampler and comparator would become LVS sources
+       without wire loads, and the schematic rows would run with no wiring.
+     - serious
+     - The hand-written schematics keep their wire loads and signoff/taycap.toml simulates
+       them. The LVS source is made by scripts/lvs_source.py (make lvs), which drops the
+       cparasitic lines alone.
+     - tests/test_lvs_source.py: the built sources of both blocks differ from the
+       schematics by cparasitic lines alone.
+   * - N4
+     - Codes 0, 2 and 7 read the same with the code bus reversed, so a reversed bus passes
+       every row that runs only those codes.
+     - serious
+     - The sampler bench runs one code a run, all eight at tt, each held within 1 %. The
+       planted fault code_bus_reversed reverses the bus at the bank.
+     - Rows ``sampler_cs_code0`` to ``sampler_cs_code7``; the fault must fail
+       ``sampler_cs_code1``.
+   * - N5
+     - In a two-run power bench, replayed down-shifted waveforms from ideal sources would
+       leave the down-shifters unloaded and the cells' input charge unsupplied.
+     - minor
+     - The second run is to replay the AVDD-domain d, clk and rst into the down-shifters.
+     - Not built yet: row ``power`` in signoff/pending.
 
 Changes after review
 --------------------

@@ -1,0 +1,13 @@
+import os
+
+import klayout.lay as lay
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 800)

@@ -16,3 +16,14 @@ Besides the stalls above, the first phase generator's ph1 delay was set by the d
 
 ## Power bench stalled at a clock edge
 The power bench, which runs the counter as some hundred kit standard cells, stopped with "timestep too small" at node avdd 0.75 ns after the clock edge at 8 us, at the typical corner, in CI and here alike; the same run with a 20 pF decoupling capacitor on AVDD stopped at 11 us. The channel and the counter did nothing unusual at those edges. With the step limited to 2 ns in place of 10 ns the run finished (52 minutes of one core for the window), so the power deck sets that limit and the other decks keep 10 ns.
+
+## Window cost stays far above the CPU budget
+A window of the channel costs several times the 60 s of the CPU budget. Device evaluation is 85 % of it: a 10 us stretch of the one-window table deck at tt with the trapezoidal rule took 34,219 Newton iterations at 1.29 ms of matrix load each, for 7,156 accepted and 2,614 rejected time points. Three attempts were recorded, each on the 10 pF window of the table deck at tt (runs in a scratch copy of the project, four to six ngspice runs side by side on this machine, so the seconds compare within an attempt and not with the 388 s measured alone before):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | trapezoidal rule, reltol 1e-4, trtol 1 | 232 s a window at tt against 538 s for backward Euler at trtol 14; Vx at the first six decisions within 0.02 mV of it. Stalled at the slow corner at 2.532 us ("trouble with node xchan.xlsd.shifted"). With trtol 7 it stalled at tt at 7.502 us ("trouble with node avdd") |
+| 2 | Gear order 2, reltol 1e-4, trtol 1 | 306, 294 and 268 s a window at tt, slow and fast, all three counting. Not tried on mismatch samples or the ripple deck. At reltol 1e-3 a 10 us stretch took 44.8 s against 126 s, but Vx parted from the reference by 229 mV at the fifth decision, so reltol stays at 1e-4 |
+| 3 | Cs bank as binary groups of 1, 2 and 4 units switched straight by code0 to code2 | 44 fewer static devices (the thermometer decoder), about a fifth of the channel's MOS devices; the window still takes 126 s for 10 us under backward Euler at trtol 14 |
+
+The run that stalled at 7.502 us was saved node by node. In it, several nodes leave the rails at clock edges, and these are the candidates for the Newton failures: z falls to -0.74 V when S3 and S4 close together in the reset cycle, since S3 pulls y down faster than the weak S4 holds z; the preamp output amp_inp is kicked to 4.05 V, 0.75 V above AVDD, when the StrongARM latch resets; and the inner stack nodes reset_stack (SR latch), ph1_stack and ph1_busy (phase generator) fall to -0.31 to -0.39 V. None of these is mended yet. The benches keep backward Euler at trtol 14, which is the only setting that has run every bench at every corner and sample, and the core configuration stays out of CI (signoff/pending, window_cost).
