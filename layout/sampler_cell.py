@@ -39,7 +39,7 @@ TRACK_PITCH = 0.6
 DEVICE_GAP = 0.6
 TRACKS = ["avss", None, "y", None, "top1", "top2", "top3", "top4", "top5", "top6", "top7",
           "z", "x", "d", "ph1", "ph1b", "ph2", "ph2b", "rst", "reset", "reset_b",
-          "code0", "code0_n", "code1", "code1_n", "code2", "code2_n", None, "y_pmos", None, "avdd"]
+          "code0", "code0_n", "select0", "code1", "code1_n", "select1", "code2", "code2_n", "select2", None, "y_pmos", None, "avdd"]
 PORTS = ["x", "d", "ph1", "ph1b", "ph2", "ph2b", "rst", "code0", "code1", "code2", "avdd", "avss"]
 P_ROW_TOP = TRACK_TOP - TRACK_PITCH * (len(TRACKS) - 1) - 1.0
 AVDD_RAIL = (P_ROW_TOP - 5.8, P_ROW_TOP - 4.8)
@@ -64,7 +64,7 @@ def device_list():
         code = "code%d" % GROUP_CODE[unit]
         top = "top%d" % unit
         devices += [
-            ("n", 0.5, 0.45, 1, ["y", top], code),
+            ("n", 0.5, 0.45, 1, ["y", top], "select%d" % GROUP_CODE[unit]),
             ("p", 0.5, 0.4, 1, ["y", top], code + "_n"),
         ]
     for unit in range(1, 8):
@@ -74,6 +74,8 @@ def device_list():
         devices += [
             ("p", 1.0, 0.4, 1, ["avdd", "code%d_n" % bit], "code%d" % bit),
             ("n", 0.5, 0.45, 1, ["avss", "code%d_n" % bit], "code%d" % bit),
+            ("p", 1.0, 0.4, 1, ["avdd", "select%d" % bit], "code%d_n" % bit),
+            ("n", 0.5, 0.45, 1, ["avss", "select%d" % bit], "code%d_n" % bit),
         ]
     devices += [
         ("n", 0.5, 0.45, 1, ["d", "z"], "ph1"),
