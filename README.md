@@ -15,7 +15,7 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads); none is from an extracted layout yet. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 59de4a3 with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN), and **by hand** is the power deck that signoff generates, run alone in ngspice at tt.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads). The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 59de4a3 with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN), and **by hand** is the power deck that signoff generates, run alone in ngspice at tt. That commit had the thermometer Cs bank and a comparator tail of one device with m=2. The present circuit has the binary bank with code buffers and a tail of two instances; on the 10 pF window at tt its Vx at all 32 decisions lies within 0.005 mV of the thermometer bank's (two runs side by side, 2026-12-24), but the rows have not yet been run on it whole (see Run time).
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -30,6 +30,7 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 3.77 / 3.70 / 3.89 mV | CI, offset |
 | Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD); not measured in CI (signoff/pending) | by hand, power, tt |
 | Cs error at codes 0, 2, 7, tt | ±1 % | −0.39 %, −0.19 %, +0.01 % | CI, sampler |
+| Cs error at code 1, tt, binary bank without code buffers | ±1 % | −0.31 % | by hand, `signoff sim` sampler at code 1, commit 8895782 |
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
 | y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
 | Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
@@ -52,6 +53,7 @@ make test
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: sampler (with csbank, tgate), comparator, selector, phasegen, levelshift, and the analog top channel.sp |
+| build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (a copy), the project's configuration and the pending list |
@@ -103,30 +105,43 @@ $PYTHON_EXE scripts/check_wide_spacing.py LAYOUT.gds CELL
 
 The layers are derived as in the kit's DRC deck. The kit's LU.b only flags an N+ shape that has no part within 20 um of a tie, while check_latchup.py holds every point of it to the limit. The distance is found by growing the ties with a 128-sided polygon inside the circle, so it can read high by at most 0.03 %. Spaces up to twice each rule are searched, and a layer with no wide line beside a neighbour is listed as having no case. Each script exits with 0 when the rule holds and 1 when it is broken. It exits with 2 when it cannot judge, for example when the GDS is missing or unreadable, the cell is absent, or the layout has no N+ Activ outside NWell or no metal.
 
+### Drawn core
+
+The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`make layout`, which also renders doc/sampler_layout.png and doc/comparator_layout.png through layout/render.py; the PNGs in doc/ are copies of those outputs and the GDS is never committed). The drawing code sits in layout/sampler_cell.py and layout/comparator_cell.py, which layout/core.py calls.
+
+- Sampler: the eight Cs units sit in the 3 x 3 centre of a 5 x 5 MIM array, with unit 1 in the middle, the group of four on the edge middles and the group of two on opposite corners, so every switched group is centred on the array. Unit 0 and a dummy tied to z take the two remaining corners, and a ring of 16 dummies with both plates on avss surrounds them. The switches sit in one row of NMOS and one of PMOS below the array.
+- Comparator: the preamp pair and the StrongARM's input pair are each a cross-coupled quad of half devices, and the PMOS loads and the latch are mirrored about the pair's axis.
+
+| Cell | DRC | LVS | Area | Wiring | Run |
+|---|---|---|---|---|---|
+| sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
+| comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | by hand, as above |
+
+On the extracted sampler drawn before the code buffers, one run at tt and code 2 gave Cs 0.754 pF (+0.55 %) and Cpy 80.2 fF, against 33.6 fF on the schematic, so the layout misses the 45 fF Cpy budget (signoff/pending). Those two figures were fitted by hand from the run's shares, because the deck's probes of the unit top plates name schematic nets that the flat extracted netlist does not have, and that voids the run in signoff. The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
+
+The core configuration, layout/core.toml, holds the locked core limits (signoff/core.limits.toml) and the project's rows on the extracted sampler. It lies outside signoff/ so that CI does not run it: its benches would cost far more than the CPU budget allows (Run time). `make core` runs the two layout rule checks on both cells and then `signoff run layout/core.toml`.
+
 ### Planted faults
 
 A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project; its first lines say that it is a deliberate test bug.
 
 | Fault | Slip | Row it must fail |
 |---|---|---|
-| unit2_decoded_from_code0 | unit 2 of the Cs bank decoded from code0 in place of code1, so Cs at code 2 is 0.5 pF | `sampler_cs_code2`, typical corner |
+| code_bus_reversed | the code bus reversed where the sampler instantiates the Cs bank; codes 0, 2 and 7 read the same, code 1 gives 1.25 pF | `sampler_cs_code1`, typical corner |
 
-In the CI run above the fault was caught: the patched copy failed `sampler_cs_code2` (faults: 1 of 1 items passed, 591 s). The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
+The fault replaces the earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
 
 ### Run time
 
-Seconds of one ngspice thread, measured in the CI run above with eight runs side by side on this machine's eight cores (each run's time from its deck to its last log line), except power:
+A window of the whole channel costs several times the 60 s of one core that the CPU budget allows (taycap architecture, Budgets). Device evaluation of some 190 PSP devices is 85 % of it, at about 1.3 ms a Newton iteration. Three attempts to bring it down were recorded on the 10 pF window of the table deck at tt, each run in a scratch copy of the project with three to five other ngspice runs beside it (doc/failures.md has the details):
 
-| Bench | Runs | Simulated a run | Seconds a run | Seconds a window | Run |
-|---|---|---|---|---|---|
-| table | 3 corners | 4 windows, 136 us | 1383 to 1429 | about 355 | CI |
-| pair | 3 corners, 16 samples | 2 windows, 70 us | 746 to 793 | about 390 | CI |
-| ripple | 2 frequencies at 2 corners | 5 windows, 169 us | 1636 to 1759 | about 350 | CI |
-| ripple at 30 kHz (stretch) | 4 phases at 2 corners | 2 windows, 70 us | 620 to 767 | about 350 | CI |
-| offset | 30 samples at 3 corners | the comparator alone, 90 us | about 20 | | CI |
-| sampler | 3 corners | 6 share runs of 18.5 us | 657 to 674 | | CI |
-| power | tt | 1 window, 37 us | 3144 | 3144 | by hand, with up to five other runs beside it |
+| Attempt | Seconds a window at tt | Outcome |
+|---|---|---|
+| Present settings: backward Euler, reltol 1e-4, trtol 14, unbuffered binary bank | 538 | runs every bench at every corner and sample, and stays in the benches |
+| 1. Trapezoidal rule, reltol 1e-4, trtol 1 | 232 | Vx at the first six decisions within 0.02 mV of the present settings; stalled at the slow corner (2.532 us, node xchan.xlsd.shifted); at trtol 7 it stalled at tt |
+| 2. Gear order 2, reltol 1e-4, trtol 1 | 306 (slow 294, fast 268) | counted at all three corners; not tried on mismatch samples or ripple |
+| 3. Cs bank as binary groups with code buffers, 38 fewer static devices | 504 against 621 for the thermometer bank, three runs side by side | kept; Vx at all 32 decisions within 0.005 mV of the thermometer bank; the planted fault moved to the reversed code bus |
 
-A window of the whole channel costs about 350 s of a core, six times the 60 s of the CPU budget in the taycap architecture (Budgets), and the power bench's window costs 52 minutes. Backward Euler at the bound that stays clear of the stalls takes about 1,900 accepted time points a cycle, and each point costs about 1 ms for some 230 PSP devices; the power bench adds some 1,100 standard-cell transistors, all evaluated at every one of the channel's time points. What would bring it down: a kit PSP build without the stalls, so that Gear order 2 could be used (about three times faster in the runs that finished); fewer static devices in the simulation (the Cs decoder and the selector decoder are a third of the channel's devices, though they never switch within a run); and, for power, the counter's DVDD current taken from a run of the standard cells alone, driven by the decisions of a channel run, beside the channel's own run.
+None of them reaches 60 s, so the core configuration stays out of CI and the window cost stands in signoff/pending. The nodes that leave the rails at clock edges in the run that stalled (z, the preamp outputs and three stack nodes, doc/failures.md) are the next place to look.
 
-The whole of `.ci/run` took 108 minutes (6469 s) in the run above, against an aim of 30. In that run the power deck stopped at its 30-minute limit (signoff/pending). `signoff run` starts its runs in the order of the specification's rows, eight at a time, so the power run starts only after the pair, table, ripple and offset runs, and the planted fault's run follows the whole specification.
+The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. A clean-clone run of the present commit was started on 2026-12-24 and had not finished when this section was written, so its times and the renewed figures of the results table are still to be entered.

@@ -24,6 +24,9 @@ A window of the channel costs several times the 60 s of the CPU budget. Device e
 |---|---|---|
 | 1 | trapezoidal rule, reltol 1e-4, trtol 1 | 232 s a window at tt against 538 s for backward Euler at trtol 14; Vx at the first six decisions within 0.02 mV of it. Stalled at the slow corner at 2.532 us ("trouble with node xchan.xlsd.shifted"). With trtol 7 it stalled at tt at 7.502 us ("trouble with node avdd") |
 | 2 | Gear order 2, reltol 1e-4, trtol 1 | 306, 294 and 268 s a window at tt, slow and fast, all three counting. Not tried on mismatch samples or the ripple deck. At reltol 1e-3 a 10 us stretch took 44.8 s against 126 s, but Vx parted from the reference by 229 mV at the fifth decision, so reltol stays at 1e-4 |
-| 3 | Cs bank as binary groups of 1, 2 and 4 units switched straight by code0 to code2 | 44 fewer static devices (the thermometer decoder), about a fifth of the channel's MOS devices; the window still takes 126 s for 10 us under backward Euler at trtol 14 |
+| 3 | Cs bank as binary groups of 1, 2 and 4 units switched straight by code0 to code2, with code buffers | 38 fewer static devices (the thermometer decoder), about a fifth of the channel's MOS devices; 504 s a window against 621 s for the thermometer bank (three runs side by side), still eight times the budget |
 
 The run that stalled at 7.502 us was saved node by node. In it, several nodes leave the rails at clock edges, and these are the candidates for the Newton failures: z falls to -0.74 V when S3 and S4 close together in the reset cycle, since S3 pulls y down faster than the weak S4 holds z; the preamp output amp_inp is kicked to 4.05 V, 0.75 V above AVDD, when the StrongARM latch resets; and the inner stack nodes reset_stack (SR latch), ph1_stack and ph1_busy (phase generator) fall to -0.31 to -0.39 V. None of these is mended yet. The benches keep backward Euler at trtol 14, which is the only setting that has run every bench at every corner and sample, and the core configuration stays out of CI (signoff/pending, window_cost).
+
+## Code pins kicked by the select switches
+The first binary Cs bank drove each select switch's NMOS gate straight from its code pin, which the bench feeds through 10 kohm. Every top-plate edge then kicked the pin through the gate capacitance of up to four switches (code1 moved between 3.25 and 3.38 V at 3.3 V), so a static pin became a node that moved every cycle. Two inverters a bit now drive the select gates, and the pin sees one inverter gate alone. On the one-window table deck at tt the buffered bank took 504 s, the unbuffered one 493 s and the thermometer bank of the first channel 621 s, in three runs side by side.
