@@ -7,6 +7,7 @@ LAYERS = {
     "tgo": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "metal1_pin": (8, 2), "metal2_pin": (10, 2),
+    "metal2_text": (10, 25),
 }
 
 # ARRAY GEOMETRY
@@ -41,6 +42,7 @@ TRACKS = ["avss", None, "y", None, "top1", "top2", "top3", "top4", "top5", "top6
           "z", "x", "d", "ph1", "ph1b", "ph2", "ph2b", "rst", "reset", "reset_b",
           "code0", "code0_n", "select0", "code1", "code1_n", "select1", "code2", "code2_n", "select2", None, "y_pmos", None, "avdd"]
 PORTS = ["x", "d", "ph1", "ph1b", "ph2", "ph2b", "rst", "code0", "code1", "code2", "avdd", "avss"]
+PROBED = ["y", "z", "top1", "top2", "top3", "top4", "top5", "top6", "top7"]  # nets the benches probe
 P_ROW_TOP = TRACK_TOP - TRACK_PITCH * (len(TRACKS) - 1) - 1.0
 AVDD_RAIL = (P_ROW_TOP - 5.8, P_ROW_TOP - 4.8)
 
@@ -327,4 +329,11 @@ def draw_sampler(layout):
         x = min(points)
         drawing.box("metal2_pin", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         drawing.label("metal2_pin", x, y, port)
+
+    # INNER NET NAMES
+    # Text alone, so that the flat extracted netlist keeps the names that the benches probe
+    # (xbank/top1 becomes xbank_top1).
+    for net in PROBED:
+        name = net if net in ("y", "z") else "xbank_" + net
+        drawing.label("metal2_text", min(drawing.track_points[net]), track_y(net), name)
     return cell

@@ -56,7 +56,8 @@ make test
 | build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
-| signoff/ | the locked limits (a copy), the project's configuration and the pending list |
+| signoff/ | the locked limits (copies), the schematic configuration and the pending list |
+| layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
 | scripts/ | the counter's synthesis and its SPICE netlister, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
 | doc/ | design review and design failures |
@@ -117,7 +118,9 @@ The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`m
 | sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
 | comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | by hand, as above |
 
-On the extracted sampler drawn before the code buffers, one run at tt and code 2 gave Cs 0.754 pF (+0.55 %) and Cpy 80.2 fF, against 33.6 fF on the schematic, so the layout misses the 45 fF Cpy budget (signoff/pending). Those two figures were fitted by hand from the run's shares, because the deck's probes of the unit top plates name schematic nets that the flat extracted netlist does not have, and that voids the run in signoff. The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
+The sampler bench on the extracted sampler at tt and code 2 (`signoff sim layout/core.toml sampler --corner tt --at code=2`, 2026-12-24) gives Cs 0.754 pF (+0.53 %, met), Cpy 81.1 fF against the 45 fF budget (missed; 33.6 fF on the schematic in the CI run above), a y overshoot of 53 mV and a lowest top plate of -101 mV at tt. The layout therefore loads y with about 47 fF more than the schematic's estimate, and that stands in signoff/pending. The layout labels the inner nets that the benches probe (y, z and the unit top plates) with text, so that the flat extracted netlist keeps their names.
+
+The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
 
 The core configuration, layout/core.toml, holds the locked core limits (signoff/core.limits.toml) and the project's rows on the extracted sampler. It lies outside signoff/ so that CI does not run it: its benches would cost far more than the CPU budget allows (Run time). `make core` runs the two layout rule checks on both cells and then `signoff run layout/core.toml`.
 
