@@ -9,7 +9,7 @@ The first SR latch hung each StrongARM output on the upper NMOS of a NAND stack,
 The first sampler bench fitted Cs, Cpy and the x parasitic from one reference capacitor. Share voltages only fix the ratios of those three to the whole capacitance on x, so the fit returned zeros. The bench now runs every code with two references (4 and 8 times the nominal Cs), which makes the fit well posed. The known-answer tests in tests/test_sampler_fit.py cover the case with one reference, which must fail.
 
 ## Simulator stalls on the kit's long-channel devices
-With Gear order 2, ngspice stopped with "timestep too small" in most sampler runs and in 24 of 30 offset runs. The stalls came at clock edges, and a phase generator made of long-channel PMOS delay chains (L of 5 to 14 um, gates or channels switched every cycle) failed on its own within 7 us. A phase generator without those devices ran 100 us cleanly, but Gear order 2 still stalled 1 to 3 times in 8 mismatch runs of the sampler bench, always at a comparator clock edge. The runs made here showed no circuit cause. The benches therefore run backward Euler (maxord=1) with reltol 1e-4 and trtol 14, which passed every sampler and offset run tried, and limit the step to 10 ns so that a long quiet stretch does not end in a step across a clock edge. The cost is about three times the run time of Gear order 2.
+With Gear order 2, ngspice stopped with "timestep too small" in most sampler runs and in 24 of 30 offset runs. The stalls came at clock edges, and a phase generator made of long-channel PMOS delay chains (L of 5 to 14 um, gates or channels switched every cycle) failed on its own within 7 us. A phase generator without those devices ran 100 us cleanly, but Gear order 2 still stalled 1 to 3 times in 8 mismatch runs of the sampler bench, always at a comparator clock edge. The runs made here showed no circuit cause. The benches therefore run backward Euler (maxord=1) with reltol 1e-4 and trtol 14, which passed every sampler and offset run tried, and limit the step to 10 ns so that a long quiet stretch does not end in a step across a clock edge. The cost is about three times the run time of Gear order 2. The benches have since moved to Gear order 2 at trtol 1 (see the window-cost note below).
 
 ## Phase generator on delay chains
 Besides the stalls above, the first phase generator's ph1 delay was set by the drain current of a long PMOS chain, and it drew 42 uA of crowbar current in its first Schmitt-trigger form. The delay is now a 75 fF MIM ramp discharged by a 1 uA copy of the bench bias, which gives 126 to 135 ns over the three corners, and the two short delays are rhigh RC stages.
@@ -26,7 +26,7 @@ A window of the channel costs several times the 60 s of the CPU budget. Device e
 | 2 | Gear order 2, reltol 1e-4, trtol 1 | 306, 294 and 268 s a window at tt, slow and fast, all three counting. Not tried on mismatch samples or the ripple deck. At reltol 1e-3 a 10 us stretch took 44.8 s against 126 s, but Vx parted from the reference by 229 mV at the fifth decision, so reltol stays at 1e-4 |
 | 3 | Cs bank as binary groups of 1, 2 and 4 units switched straight by code0 to code2, with code buffers | 38 fewer static devices (the thermometer decoder), about a fifth of the channel's MOS devices; 504 s a window against 621 s for the thermometer bank (three runs side by side), still eight times the budget |
 
-The run that stalled at 7.502 us was saved node by node. In it, several nodes leave the rails at clock edges, and these are the candidates for the Newton failures: z falls to -0.74 V when S3 and S4 close together in the reset cycle, since S3 pulls y down faster than the weak S4 holds z; the preamp output amp_inp is kicked to 4.05 V, 0.75 V above AVDD, when the StrongARM latch resets; and the inner stack nodes reset_stack (SR latch), ph1_stack and ph1_busy (phase generator) fall to -0.31 to -0.39 V. None of these is mended yet. The benches keep backward Euler at trtol 14, which is the only setting that has run every bench at every corner and sample, and the core configuration stays out of CI (signoff/pending, window_cost).
+The run that stalled at 7.502 us was saved node by node. In it, several nodes leave the rails at clock edges, and these are the candidates for the Newton failures: z falls to -0.74 V when S3 and S4 close together in the reset cycle, since S3 pulls y down faster than the weak S4 holds z; the preamp output amp_inp is kicked to 4.05 V, 0.75 V above AVDD, when the StrongARM latch resets; and the inner stack nodes reset_stack (SR latch), ph1_stack and ph1_busy (phase generator) fall to -0.31 to -0.39 V. None of these is mended yet. The benches now run Gear order 2 at trtol 1, because backward Euler at trtol 14 would take CI past its 120-minute limit on this machine, and the core configuration stays out of CI (signoff/pending, window_cost).
 
 ## Code pins kicked by the select switches
 The first binary Cs bank drove each select switch's NMOS gate straight from its code pin, which the bench feeds through 10 kohm. Every top-plate edge then kicked the pin through the gate capacitance of up to four switches (code1 moved between 3.25 and 3.38 V at 3.3 V), so a static pin became a node that moved every cycle. Two inverters a bit now drive the select gates, and the pin sees one inverter gate alone. On the one-window table deck at tt the buffered bank took 504 s, the unbuffered one 493 s and the thermometer bank of the first channel 621 s, in three runs side by side.
