@@ -28,6 +28,8 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 (count 7 at tt, 8 at slow) | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
 | Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 3.77 / 3.70 / 3.89 mV | CI, offset |
+| The same with the tail as two instances, Gear order 2 at trtol 1 | ≤ 10 mV | 4.40 / 4.37 / 4.64 mV | by hand, `signoff sim signoff/taycap.toml offset` at commit 742f823's settings, 2026-12-24 |
+| Sampler at slow and fast, codes 0, 2, 7, binary bank with code buffers, Gear order 2 | residual ≤ 0.1 % at slow; y ≤ 300 mV, top plates ≥ −300 mV at fast | 4.3e-6 %; 145 mV, −166 mV | by hand, `signoff sim` sampler, 2026-12-24 |
 | Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD); not measured in CI (signoff/pending) | by hand, power, tt |
 | Cs error at codes 0, 2, 7, tt | ±1 % | −0.39 %, −0.19 %, +0.01 % | CI, sampler |
 | Cs error at code 1, tt, binary bank without code buffers | ±1 % | −0.31 % | by hand, `signoff sim` sampler at code 1, commit 8895782 |
