@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import offset
+import sampler_fit
+import windows
+from samples import SampleError
+
+CODES = range(8)
+UNIT_F = 0.25e-12
+SCANS_PF = [(10, 15, 20), (25, 30, 35), (40, 45, 50)]
+SWEEP_PF = [panel for scan in SCANS_PF for panel in scan]
+SWEEP_CODE = 2
+SEPARATION_STEPS_PF = range(15, 50, 5)
+MODEL = "build/model/model_table.vvp"
+FAILURE = re.compile(r"timestep too small|^error|simulation\(s\) aborted|doAnalyses", re.IGNORECASE)
+
+
+# DECKS
+# A command bench gets the drawn cells in one netlist, so the blocks that stay schematic
+# are read from spice/ and every subcircuit that the netlist defines is dropped from them.
+
+def subcircuit_names(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def flatten(path, seen=()):
+    lines = []
+    folder = os.path.dirname(path)
+    with open(path) as deck:
+        for line in deck:
+            fields = line.split()
+            if fields and fields[0].lower() == ".include":
+                target = os.path.normpath(os.path.join(folder, fields[1].strip("'\"")))
+                if target in seen:
+                    raise SampleError(f"{path} includes {target} twice")
+                lines.extend(flatten(target, seen + (target,)))
+            else:
+                lines.append(line.rstrip("\n"))
+    return lines
+
+
+def drop_subcircuits(lines, names):
+    kept = []
+    skipping = False
+    for line in lines:
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt" and fields[1].lower() in names:
+            skipping = True
+        elif head == ".ends" and skipping:
+            skipping = False
+            continue
+        if not skipping:
+            kept.append(line)
+    if skipping:
+        raise SampleError("a dropped subcircuit has no .ends")
+    return kept
+
+
+def build_deck(template, header, netlist, root, parameters):
+    with open(netlist) as cells:
+        provided = subcircuit_names(cells.read())
+    lines = flatten(os.path.join(root, template))
+    title, body = lines[0], drop_subcircuits(lines[1:], provided)
+    body = [line.replace("$ROOT", root) for line in body]
+    while body and not body[-1].strip():
+        body.pop()
+    if not body or body[-1].strip().lower() != ".end":
+        raise SampleError(f"{template} does not end with .end")
+    overrides = [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join([title, f".include {header}", f".include {netlist}"]
+                     + body[:-1] + overrides + [".end", ""])
+
+
+def spice_init(pdk_root):
+    osdi = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    # the same bound as the configurations' [spice] init
+    lines.append("set xtrtol=1")
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run_deck(job):
+    name, folder, text, output = job
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as deck:
+        deck.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(spice_init(os.environ.get("PDK_ROOT", "/opt/pdk")))
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, "run.log"), errors="replace") as log:
+        failed = [line.strip() for line in log if FAILURE.search(line.strip())]
+    if status != 0 or failed:
+        raise SampleError(f"run {name} failed (exit {status}): {failed[:1]}")
+    path = os.path.join(folder, output)
+    if not os.path.exists(path):
+        raise SampleError(f"run {name} wrote no {output}")
+    with open(path) as samples:
+        return samples.readlines()
+
+
+def run_all(jobs, workers):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {job[0]: pool.submit(run_deck, job) for job in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def run_model(root, parameters):
+    arguments = [f"+{name}={value:.6e}" for name, value in parameters.items()]
+    result = subprocess.run(["vvp", "-n", os.path.join(root, MODEL)] + arguments,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SampleError(f"the model failed: {result.stdout[-300:]}{result.stderr[-300:]}")
+    return parse_counts(result.stdout.splitlines())
+
+
+# FIGURES
+
+def parse_shares(lines):
+    supply = None
+    shares = []
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            if fields[0] == "code" and len(fields) == 3:
+                supply = float(fields[2])
+            elif fields[0] == "share" and len(fields) == 6:
+                shares.append(tuple(float(value) for value in fields[2:]))
+            else:
+                raise ValueError
+        except ValueError:
+            raise SampleError(f"line {number}: cannot read '{line.strip()}'") from None
+    if supply is None or supply <= 0:
+        raise SampleError("no supply")
+    return supply, shares
+
+
+def parse_counts(lines):
+    """The model's table: 'count CODE CP_PF COUNT' lines, every code and whole Cp."""
+    table = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != "count":
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            code, panel, count = int(fields[1]), float(fields[2]), int(fields[3])
+        except ValueError:
+            raise SampleError(f"cannot read '{line.strip()}'") from None
+        table[code, round(panel)] = count
+    missing = [(code, panel) for code in CODES for panel in range(10, 51) if (code, panel) not in table]
+    if missing:
+        raise SampleError(f"the model printed no count for code {missing[0][0]} at {missing[0][1]} pF")
+    return table
+
+
+def count_error(model, transistors):
+    """Largest count difference between the model at the sweep code and the transistors."""
+    if not transistors:
+        raise SampleError("no transistor counts")
+    return max(abs(model[SWEEP_CODE, panel] - count) for panel, count in transistors.items())
+
+
+def least_separation(table):
+    """For each 5 pF step, the count difference of the best code, least over the steps."""
+    return min(max(table[code, panel] - table[code, panel + 5] for code in CODES)
+               for panel in SEPARATION_STEPS_PF)
+
+
+def parameter_sets(fits, offset_volts, supply):
+    nominal = {f"cs{code}": UNIT_F * (1 + code) for code in CODES}
+    none = {f"{name}{code}": 0.0 for name in ("cpy", "cpx") for code in CODES}
+    parasitic = {f"{name}{code}": fits[code][index]
+                 for index, name in ((1, "cpy"), (2, "cpx")) for code in CODES}
+    measured = {f"cs{code}": fits[code][0] for code in CODES}
+    base = {"avdd": supply}
+    return {
+        "ideal": {**nominal, **none, **base, "offset": 0.0},
+        "parasitic": {**nominal, **parasitic, **base, "offset": 0.0},
+        "measured": {**measured, **parasitic, **base, "offset": offset_volts},
+    }
+
+
+def write_tables(path, tables, transistors):
+    with open(path, "w") as out:
+        out.write("code,cp_pf,ideal,parasitic,measured,transistors\n")
+        for code in CODES:
+            for panel in range(10, 51):
+                measured = transistors.get(panel, "") if code == SWEEP_CODE else ""
+                out.write(f"{code},{panel},{tables['ideal'][code, panel]},"
+                          f"{tables['parasitic'][code, panel]},{tables['measured'][code, panel]},{measured}\n")
+
+
+def main():
+    root = os.getcwd()
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (folder and header and netlist):
+        sys.exit("model.py: runs as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)")
+    workers = int(os.environ.get("MODEL_JOBS", "3"))
+
+    try:
+        if not os.path.exists(os.path.join(root, MODEL)):
+            raise SampleError(f"{MODEL} is not built")
+        jobs = []
+        for index, scan in enumerate(SCANS_PF):
+            panels = {f"cp{slot}": f"{panel}p" for slot, panel in enumerate(scan)}
+            jobs.append((f"scan{index}", os.path.join(folder, f"scan{index}"),
+                         build_deck("benches/model_scan.sp", header, netlist, root, panels), "samples.txt"))
+        for code in CODES:
+            jobs.append((f"share{code}", os.path.join(folder, f"share{code}"),
+                         build_deck("benches/model_share.sp", header, netlist, root, {"code": code}), "shares.txt"))
+        jobs.append(("offset", os.path.join(folder, "offset"),
+                     build_deck("benches/offset.sp", header, netlist, root, {}), "offset.txt"))
+        results = run_all(jobs, workers)
+
+        transistors = {}
+        for index, scan in enumerate(SCANS_PF):
+            high, runs, _, _ = windows.parse(results[f"scan{index}"])
+            if len(runs) != len(scan):
+                raise SampleError(f"scan {index} has {len(runs)} windows, not {len(scan)}")
+            for panel, window in zip(scan, runs):
+                count, _, ready = windows.decode(window, high)
+                if not ready:
+                    raise SampleError(f"the {panel} pF window was not registered")
+                transistors[panel] = count
+        fits = {}
+        supply = None
+        for code in CODES:
+            supply, shares = parse_shares(results[f"share{code}"])
+            fits[code] = sampler_fit.fit(supply, shares)
+        offset_volts = offset.offset_mv(offset.parse(results["offset"])) / 1e3
+
+        sets = parameter_sets(fits, offset_volts, supply)
+        tables = {name: run_model(root, parameters) for name, parameters in sets.items()}
+    except (OSError, SampleError) as error:
+        sys.exit(f"model.py: {error}")
+
+    write_tables(os.path.join(folder, "count_tables.csv"), tables, transistors)
+    figures = {
+        "max_count_error": count_error(tables["measured"], transistors),
+        "least_separation": least_separation(tables["measured"]),
+        "offset_mv": offset_volts * 1e3,
+    }
+    for code in CODES:
+        cs, cpy, cpx = fits[code]
+        figures[f"cs_code{code}_pf"] = cs * 1e12
+        figures[f"cpy_code{code}_ff"] = cpy * 1e15
+        figures[f"cpx_code{code}_ff"] = cpx * 1e15
+    for panel in SWEEP_PF:
+        figures[f"count_{panel}pf"] = transistors[panel]
+        figures[f"model_count_{panel}pf"] = tables["measured"][SWEEP_CODE, panel]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

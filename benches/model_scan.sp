@@ -1,0 +1,26 @@
+taycap model scan: three panels at code 2, one window each
+.include ../spice/channel.sp
+.include bench_sources.inc
+.include logic_pins.inc
+xchan e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 dout clkout rstout avdd 0 dvdd 0 channel
+.include counter_cosim.inc
+
+* PANELS, EACH LEFT AT 2 V BY AN EARLIER WINDOW
+* The model bench sets cp0 to cp2 for each of its three scans; e3 is never selected.
+.param cp0=10p cp1=15p cp2=20p
+ce0 e0 0 {cp0}
+ce1 e1 0 {cp1}
+ce2 e2 0 {cp2}
+ce3 e3 0 10p
+.ic v(e0)=2 v(e1)=2 v(e2)=2 v(e3)=2
+
+* ELECTRODE SCAN
+vsel0 sel0_src 0 pwl(0 0 36.01u 0 36.015u {vdd} 69.01u {vdd} 69.015u 0)
+vsel1 sel1_src 0 pwl(0 0 69.01u 0 69.015u {vdd})
+rsel0 sel0_src sel0 10k
+rsel1 sel1_src sel1 10k
+
+.csparam windows = 3
+.csparam tmax = 10n
+.include window_samples.inc
+.end
