@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl lvs layout core table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl flow lvs layout core table test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -15,18 +15,30 @@ setup:
 	@scripts/check_tools.sh
 
 # LOGIC
+# The power bench's gate-level counter is the flow's own synthesis, which the flow then
+# places and routes as it is.
+FLOW_SYNTH = build/flow/results/ihp-sg13g2/window_counter/base/1_2_yosys.v
+
 rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv | setup
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build/rtl/window_counter_gates.json: rtl/window_counter.sv scripts/synth_counter.tcl | setup
+$(FLOW_SYNTH): rtl/window_counter.sv flow/config.mk flow/constraint.sdc flow/run.sh | setup
+	flow/run.sh synth
+
+build/rtl/window_counter_gates.json: $(FLOW_SYNTH) scripts/counter_netlist.tcl
 	@mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth_counter.tcl > /dev/null
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) NETLIST=$(FLOW_SYNTH) yosys -q -l build/rtl/netlist.log -c scripts/counter_netlist.tcl > /dev/null
 
 build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ROUTED COUNTER
+# The kit's stock OpenROAD flow, then timing at slow and fast and the violation count
+flow: $(FLOW_SYNTH)
+	flow/run.sh
 
 # LVS SOURCES OF THE DRAWN BLOCKS
 # The hand-written schematics less their estimated wire loads
