@@ -36,6 +36,8 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
 | y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
 | Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
+| Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | by hand, `signoff sim signoff/taycap.toml flow`, 2026-12-24 |
+| Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | by hand, as above |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
 
@@ -57,10 +59,11 @@ make test
 | spice/ | one hand-written subcircuit a block: sampler (with csbank, tgate), comparator, selector, phasegen, levelshift, and the analog top channel.sp |
 | build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
+| flow/ | the counter's run through the kit's stock OpenROAD flow (run.sh, its config.mk and constraints) and its per-corner timing script; all output goes to build/flow |
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration and the pending list |
 | layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
-| scripts/ | the counter's synthesis and its SPICE netlister, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
+| scripts/ | the counter's gate netlist and its SPICE netlister, the flow's figures, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
 | doc/ | design review and design failures |
 
@@ -84,7 +87,7 @@ make test
 
 ## Verification
 
-The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit; the power bench runs it as kit standard cells from the Yosys netlist that the build makes.
+The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit; the power bench runs it as kit standard cells from the flow's own synthesis (ORFS `make synth`, which `make rtl` runs), so it simulates the netlist that the flow places and routes.
 
 All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit (2 ns in the power bench). At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
 
@@ -136,7 +139,11 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 
 The fault replaces the earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
 
-### Run time
+### Routed counter
+
+`make flow` (or the flow bench) runs flow/run.sh: the kit's stock OpenROAD flow for ihp-sg13g2 from its own folder, with every result under build/flow, then the kit's minimal KLayout deck on the GDS. The flow repairs at the slow and fast corners at once. The figures are then taken from the routed database with its extracted SPEF, in OpenSTA with one corner loaded at a time and a 5 % derate on every delay. The constraints give the shifted clock its 1 us period (the counter acts on the falling edge), and d and rst up to 50 ns of skew either way against it, as each down-shifter takes up to 50 ns at slow. threshold and rst_n are static, and the outputs carry 50 fF. The violation count adds the router's markers, the antenna checker's nets, the KLayout markers and the slew, capacitance and fanout violators at both corners. The deck's global density and coverage rules are counted apart and left out, because they apply to the chip after fill: the bare 112 um block breaks all 15 of them. The whole run takes about 2 minutes on 2 cores.
+
+
 
 A window of the whole channel costs several times the 60 s of one core that the CPU budget allows (taycap architecture, Budgets). Device evaluation of some 190 PSP devices is 85 % of it, at about 1.3 ms a Newton iteration. Three attempts to bring it down were recorded on the 10 pF window of the table deck at tt, each run in a scratch copy of the project with three to five other ngspice runs beside it (doc/failures.md has the details):
 
