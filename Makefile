@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl lvs layout core table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl logic lvs layout core table test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -15,7 +15,7 @@ setup:
 	@scripts/check_tools.sh
 
 # LOGIC
-rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp
+rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp build/model/model_table.vvp
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv | setup
 	@mkdir -p $(@D)
@@ -27,6 +27,16 @@ build/rtl/window_counter_gates.json: rtl/window_counter.sv scripts/synth_counter
 
 build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# CHANNEL MODEL
+# The count table takes every parameter as a plusarg (+cs0=... +offset=... +avdd=...).
+build/model/model_table.vvp: model/channel_model.sv model/model_table.sv rtl/window_counter.sv | setup
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The self-checking bench and the reset test, which build their own copies
+logic: | setup
+	sh benches/logic.sh
 
 # LVS SOURCES OF THE DRAWN BLOCKS
 # The hand-written schematics less their estimated wire loads
