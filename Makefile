@@ -30,7 +30,7 @@ build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/g
 
 # CHANNEL MODEL
 # The count table takes every parameter as a plusarg (+cs0=... +offset=... +avdd=...).
-build/model/model_table.vvp: model/channel_model.sv model/model_table.sv rtl/window_counter.sv | setup
+build/model/model_table.vvp: model/channel_model.sv model/readout_model.sv model/model_table.sv rtl/window_counter.sv | setup
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

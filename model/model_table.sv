@@ -4,7 +4,7 @@
 
 module model_table;
 
-    localparam real SHIFT_NS = 40.0;   // down-shifter delay, under the 50 ns budget
+    localparam real SHIFT_NS = 40.0;   // as in readout_model
 
     logic       clk = 1'b0;
     logic       rst = 1'b0;
@@ -13,23 +13,13 @@ module model_table;
     logic       d;
     real        vx;
     real        trip;
-
-    logic       clk_shifted;
-    logic       rst_shifted;
-    logic       d_shifted;
     logic [5:0] count;
     logic       touch;
     logic       ready;
 
-    channel_model channel (.clk, .rst, .code, .cp, .d, .vx, .trip);
-
-    assign #(SHIFT_NS) clk_shifted = clk;
-    assign #(SHIFT_NS) rst_shifted = rst;
-    assign #(SHIFT_NS) d_shifted = d;
-
-    window_counter counter (
-        .clk(clk_shifted), .d(d_shifted), .rst(rst_shifted), .rst_n(1'b1),
-        .threshold(6'd10), .count, .touch, .ready
+    readout_model #(.SHIFT_NS(SHIFT_NS)) readout (
+        .clk, .rst, .code, .cp, .rst_n(1'b1), .threshold(6'd10),
+        .d, .vx, .trip, .count, .touch, .ready
     );
 
     always #500 clk = ~clk;

@@ -6,7 +6,8 @@ import tempfile
 import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-SOURCES = ["model/channel_model.sv", "model/model_table.sv", "rtl/window_counter.sv"]
+SOURCES = ["model/channel_model.sv", "model/readout_model.sv", "model/model_table.sv",
+           "rtl/window_counter.sv"]
 PANELS_PF = range(10, 51)
 CODES = range(8)
 
