@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl flow lvs layout core table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl flow logic lvs layout core table test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -19,7 +19,7 @@ setup:
 # places and routes as it is.
 FLOW_SYNTH = build/flow/results/ihp-sg13g2/window_counter/base/1_2_yosys.v
 
-rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp
+rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp build/model/model_table.vvp
 
 build/rtl/window_counter.vvp: rtl/window_counter.sv | setup
 	@mkdir -p $(@D)
@@ -39,6 +39,16 @@ build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/g
 # The kit's stock OpenROAD flow, then timing at slow and fast and the violation count
 flow: $(FLOW_SYNTH)
 	flow/run.sh
+
+# CHANNEL MODEL
+# The count table takes every parameter as a plusarg (+cs0=... +offset=... +avdd=...).
+build/model/model_table.vvp: model/channel_model.sv model/readout_model.sv model/model_table.sv rtl/window_counter.sv | setup
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The self-checking bench and the reset test, which build their own copies
+logic: | setup
+	sh benches/logic.sh
 
 # LVS SOURCES OF THE DRAWN BLOCKS
 # The hand-written schematics less their estimated wire loads
