@@ -143,7 +143,7 @@ The fault replaces the earlier one (unit 2 decoded from code0), which the binary
 
 `make flow` (or the flow bench) runs flow/run.sh: the kit's stock OpenROAD flow for ihp-sg13g2 from its own folder, with every result under build/flow, then the kit's minimal KLayout deck on the GDS. The flow repairs at the slow and fast corners at once. The figures are then taken from the routed database with its extracted SPEF, in OpenSTA with one corner loaded at a time and a 5 % derate on every delay. The constraints give the shifted clock its 1 us period (the counter acts on the falling edge), and d and rst up to 50 ns of skew either way against it, as each down-shifter takes up to 50 ns at slow. threshold and rst_n are static, and the outputs carry 50 fF. The violation count adds the router's markers, the antenna checker's nets, the KLayout markers and the slew, capacitance and fanout violators at both corners. The deck's global density and coverage rules are counted apart and left out, because they apply to the chip after fill: the bare 112 um block breaks all 15 of them. The whole run takes about 2 minutes on 2 cores.
 
-
+## Run time
 
 A window of the whole channel costs several times the 60 s of one core that the CPU budget allows (taycap architecture, Budgets). Device evaluation of some 190 PSP devices is 85 % of it, at about 1.3 ms a Newton iteration. Three attempts to bring it down were recorded on the 10 pF window of the table deck at tt, each run in a scratch copy of the project with three to five other ngspice runs beside it (doc/failures.md has the details):
 
