@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl lvs layout core table test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl lvs layout core table crossings test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -62,6 +62,17 @@ core: layout lvs
 # MAIN JOB: the channel at typical, printing its count table
 table: rtl
 	signoff sim signoff/taycap.toml table --corner tt
+
+# CROSSINGS OF THE SPECIFICATION'S RANGES
+# Run by hand, never in CI: about three hours of one core. Three ngspice runs at a time.
+# doc/crossings.md is written from the report even when a row fails, and the target
+# then fails with signoff.
+CROSSINGS_JOBS ?= 3
+
+crossings: rtl
+	@status=0; signoff run crossings/taycap.toml -j $(CROSSINGS_JOBS) || status=$$?; \
+	$(PYTHON) scripts/crossings_doc.py build/signoff/crossings/report.json doc/crossings.md \
+	    --command "make crossings" || status=1; exit $$status
 
 # TESTS
 # The project's own tests, then every signoff configuration in full.
