@@ -60,9 +60,10 @@ make test
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration and the pending list |
 | layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
-| scripts/ | the counter's synthesis and its SPICE netlister, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
+| crossings/ | the configuration of the crossings of the specification's ranges (taycap.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
+| scripts/ | the counter's synthesis and its SPICE netlister, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), and crossings_doc.py, which writes doc/crossings.md from the crossings' run |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the crossings' results (crossings.md) |
 
 ## Ports
 
@@ -125,6 +126,10 @@ The sampler bench on the extracted sampler at tt and code 2 (`signoff sim layout
 The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
 
 The core configuration, layout/core.toml, holds the locked core limits (signoff/core.limits.toml) and the project's rows on the extracted sampler. It lies outside signoff/ so that CI does not run it: its benches would cost far more than the CPU budget allows (Run time). `make core` runs the two layout rule checks on both cells and then `signoff run layout/core.toml`.
+
+### Crossings
+
+The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, offset and pair benches once at each crossing through crossings/taycap.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about an hour on three cores and is not part of CI.
 
 ### Planted faults
 
