@@ -64,13 +64,13 @@ table: rtl
 	signoff sim signoff/taycap.toml table --corner tt
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
-# Run by hand, never in CI: about three hours of one core. Three ngspice runs at a time.
+# Run by hand, never in CI: about two hours of one core. Three ngspice runs at a time.
 # doc/crossings.md is written from the report even when a row fails, and the target
 # then fails with signoff.
 CROSSINGS_JOBS ?= 3
 
 crossings: rtl
-	@status=0; signoff run crossings/taycap.toml -j $(CROSSINGS_JOBS) || status=$$?; \
+	@status=0; signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) || status=$$?; \
 	$(PYTHON) scripts/crossings_doc.py build/signoff/crossings/report.json doc/crossings.md \
 	    --command "make crossings" || status=1; exit $$status
 

@@ -30,7 +30,9 @@ outside CI.
   the phase generator and the down-shifters inside the channel.
 
 Cs itself is not held at the crossings, because it follows the MIM corner. The bars are those
-that the schematic configuration holds at its slow and fast corners."""
+that the schematic configuration holds at its slow and fast corners. The offset bench steps its
+ramp by 1 mV a cycle, so its figure is the middle of the 1 mV step in which the decision turns.
+Residuals near 1 uV (3.3e-5 % of 3.0 V) lie at ngspice's voltage tolerance (vntol)."""
 
 
 class ReportError(Exception):
@@ -206,11 +208,11 @@ def show(cell):
 
 
 def render(corners, rows, table, record):
-    lines = ["# Crossings", "", INTRODUCTION, "", "## Crossings", "",
+    lines = ["# Crossings of the specification's ranges", "", INTRODUCTION, "", "## Crossings", "",
              "| Crossing | Process | AVDD (V) | DVDD (V) | Temperature (C) | Passives | Reason |",
              "|---|---|---|---|---|---|---|"]
     for corner in corners:
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner.get('params', {}).get('dvdd', '')} "
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.2f} | {corner.get('params', {}).get('dvdd', 0):.2f} "
                      f"| {corner['temp']:g} | {passives(corner)} | {corner['reason']} |")
 
     lines += ["", "## Rows", "", "| Row | Figure | Bar | What it holds |", "|---|---|---|---|"]
@@ -220,7 +222,7 @@ def render(corners, rows, table, record):
     lines += ["", "## Results", "",
               "Each entry is the worst value over the codes of the run. The pair's counts of the 15 and 21 pF windows "
               "follow its separation. A void entry is a run that gave no figure.", "",
-              "| Crossing | " + " | ".join(row["name"] for row in rows) + " |",
+              "| Crossing | " + " | ".join(f"{row['name']} ({row.get('unit', '')})" for row in rows) + " |",
               "|---" * (len(rows) + 1) + "|"]
     for corner in corners:
         lines.append(f"| {corner['name']} | " + " | ".join(show(table[row['name'], corner['name']]) for row in rows) + " |")
@@ -234,8 +236,10 @@ def render(corners, rows, table, record):
         lines += [f"- {row['name']} at {corner['name']}: {cell['value']:.4g} {row.get('unit', '')} against {bar(row)}"
                   + (f" ({', '.join(f'{name} {value}' for name, value in cell['at'])})" if cell["at"] else "")
                   for row, corner, cell in missed]
-    else:
+    elif void:
         lines.append("Every run that gave its figures met its bars.")
+    else:
+        lines.append("Every row met its bar at every crossing.")
     lines += ["", "## Stalled or void runs", ""]
     if void:
         runs = {}
@@ -249,20 +253,25 @@ def render(corners, rows, table, record):
         lines.append("Every run gave its figures.")
 
     lines += ["", "## Run", "",
-              f"- Command: `{record['command']}`, which runs `signoff run crossings/taycap.toml`",
+              f"- Command: `{record['command']}`",
               f"- Finished: {record['finished']}",
               f"- Commit: {record['commit']}",
               f"- Verdict: {record['verdict']}",
-              f"- Wall time of a run, three at a time: {record['times']}", "",
+              f"- Wall time of a run, three at a time: {record['times']}",
+              *(f"- signoff's note on {note}" for note in record["bench_notes"]), "",
+              *(f"{note}\n" for note in record["notes"]),
               "This file is written by scripts/crossings_doc.py from the run's report and run folders.", ""]
     return "\n".join(lines)
 
 
 def run_times(folder):
     minutes = {}
-    for bench in sorted(os.listdir(os.path.join(folder, "spec"))):
-        for run in os.listdir(os.path.join(folder, "spec", bench)):
-            path = os.path.join(folder, "spec", bench, run)
+    spec = os.path.join(folder, "spec")
+    if not os.path.isdir(spec):
+        raise ReportError(f"there is no run folder {spec}")
+    for bench in sorted(name for name in os.listdir(spec) if os.path.isdir(os.path.join(spec, name))):
+        for run in os.listdir(os.path.join(spec, bench)):
+            path = os.path.join(spec, bench, run)
             try:
                 spent = os.path.getmtime(os.path.join(path, "run.log")) - os.path.getmtime(os.path.join(path, "run.sp"))
             except OSError:
@@ -273,16 +282,17 @@ def run_times(folder):
     return ", ".join(f"{bench} {min(spent):.1f} to {max(spent):.1f} min ({len(spent)} runs)" for bench, spent in minutes.items())
 
 
-def commit_of(report, root):
-    """HEAD, or HEAD with the names of the run's inputs that differ from it."""
+def commit_of(report, root, revision):
+    """The revision, with the names of the run's inputs that differ from it."""
     def git(*words):
         return subprocess.run(["git", "-C", root, *words], capture_output=True, check=True).stdout
 
     try:
-        head = git("rev-parse", "--short", "HEAD").decode().strip()
-        tracked = set(git("ls-files").decode().splitlines())
+        head = git("rev-parse", "--short", revision).decode().strip()
+        tracked = set(git("ls-tree", "-r", "--name-only", revision).decode().splitlines())
         changed = [path for path, digest in report.get("inputs", {}).items()
-                   if path in tracked and hashlib.sha256(git("show", f"HEAD:{path}")).hexdigest() != digest]
+                   if os.path.normpath(path) in tracked
+                   and hashlib.sha256(git("show", f"{revision}:{os.path.normpath(path)}")).hexdigest() != digest]
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"git cannot name the commit: {error}") from None
     return head + (f" with local changes to {', '.join(sorted(changed))}" if changed else "")
@@ -292,8 +302,10 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="crossings_doc.py")
     parser.add_argument("report", help="build/signoff/crossings/report.json")
     parser.add_argument("output", help="doc/crossings.md")
-    parser.add_argument("--config", default="crossings/taycap.toml")
+    parser.add_argument("--config", default="crossings/crossings.toml")
     parser.add_argument("--command", default="make crossings")
+    parser.add_argument("--commit", default="HEAD", help="the revision that the run was made from")
+    parser.add_argument("--note", action="append", default=[], help="a sentence for the run's section")
     args = parser.parse_args(argv[1:])
     root = os.getcwd()
     folder = os.path.dirname(os.path.abspath(args.report))
@@ -311,7 +323,8 @@ def main(argv):
         agree(report, rows, corners, table)
         finished = datetime.datetime.fromtimestamp(os.path.getmtime(args.report), datetime.timezone.utc)
         record = {"root": root, "command": args.command, "finished": finished.strftime("%Y-%m-%d %H:%M UTC"),
-                  "commit": commit_of(report, root), "verdict": report.get("verdict", "none given"),
+                  "commit": commit_of(report, root, args.commit), "notes": args.note,
+                  "bench_notes": [note for note in spec_check(report).get("notes", []) if note.startswith("bench ")], "verdict": report.get("verdict", "none given"),
                   "times": run_times(folder)}
         text = render(corners, rows, table, record)
     except ReportError as error:

@@ -81,6 +81,8 @@ class Project:
                 stream.writelines(f"{key} = {value}\n" for key, value in figures.items())
 
     def report(self, statuses):
+        with open(os.path.join(self.folder, "spec", "table.md"), "w") as stream:
+            stream.write("| Row |\n")
         items = [{"name": name, "status": status, "text": ""} for name, status in statuses.items()]
         with open(os.path.join(self.folder, "report.json"), "w") as stream:
             json.dump({"verdict": "FAIL", "checks": {"spec": {"items": items}}, "inputs": {}}, stream)
@@ -232,6 +234,7 @@ class CommandTest(unittest.TestCase):
             with open(os.path.join(folder, "out.md")) as stream:
                 text = stream.read()
         self.assertIn("| cold | 0.3 missed | -150 | -1.5 | 2 (9, 7) |", text)
+        self.assertIn("| hot | ff | 3.60 | 1.32 | 85 | wcs | Hot and fast, wcs passives |", text)
         self.assertIn("- residual at cold: 0.3 % against <= 0.1 % (code 7)", text)
 
 

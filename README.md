@@ -36,6 +36,7 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
 | y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
 | Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
+| Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
 
@@ -60,7 +61,7 @@ make test
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration and the pending list |
 | layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
-| crossings/ | the configuration of the crossings of the specification's ranges (taycap.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
+| crossings/ | the configuration of the crossings of the specification's ranges (crossings.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
 | scripts/ | the counter's synthesis and its SPICE netlister, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), and crossings_doc.py, which writes doc/crossings.md from the crossings' run |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
 | doc/ | design review, design failures and the crossings' results (crossings.md) |
@@ -129,7 +130,7 @@ The core configuration, layout/core.toml, holds the locked core limits (signoff/
 
 ### Crossings
 
-The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, offset and pair benches once at each crossing through crossings/taycap.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about an hour on three cores and is not part of CI.
+The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, offset and pair benches once at each crossing through crossings/crossings.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about two hours of one core (45 minutes on three) and is not part of CI.
 
 ### Planted faults
 
