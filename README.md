@@ -38,6 +38,7 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
 | Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | by hand, `signoff sim signoff/taycap.toml flow`, 2026-12-24 |
 | Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | by hand, as above |
+| Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
 
@@ -63,9 +64,10 @@ make test
 | benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration and the pending list |
 | layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
-| scripts/ | the counter's gate netlist and its SPICE netlister, the flow's figures, and two layout rule checks (LU.b latch-up distance, wide-line metal spacing) |
+| crossings/ | the configuration of the crossings of the specification's ranges (crossings.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
+| scripts/ | the counter's synthesis and its SPICE netlister, the flow's figures, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), and crossings_doc.py, which writes doc/crossings.md from the crossings' run |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures and the crossings' results (crossings.md) |
 
 ## Ports
 
@@ -128,6 +130,10 @@ The sampler bench on the extracted sampler at tt and code 2 (`signoff sim layout
 The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
 
 The core configuration, layout/core.toml, holds the locked core limits (signoff/core.limits.toml) and the project's rows on the extracted sampler. It lies outside signoff/ so that CI does not run it: its benches would cost far more than the CPU budget allows (Run time). `make core` runs the two layout rule checks on both cells and then `signoff run layout/core.toml`.
+
+### Crossings
+
+The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, offset and pair benches once at each crossing through crossings/crossings.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about two hours of one core (45 minutes on three) and is not part of CI.
 
 ### Planted faults
 
