@@ -6,7 +6,7 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl flow logic lvs layout core table crossings test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl flow logic lvs layout core table crossings model-runs offset-samples plots test test-scripts test-rtl signoff pending clean
 
 all: rtl lvs
 
@@ -95,6 +95,25 @@ crossings: rtl
 	@status=0; signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) || status=$$?; \
 	$(PYTHON) scripts/crossings_doc.py build/signoff/crossings/report.json doc/crossings.md \
 	    --command "make crossings" || status=1; exit $$status
+
+# DATASHEET FIGURES
+# The model bench on the drawn core at each corner (by hand, outside CI), then the plots
+# and the count tables that doc/datasheet.md shows. OFFSET_RUN is a signoff sim of the
+# offset bench over its mismatch samples.
+MODEL_RUNS = build/signoff/model_*
+OFFSET_RUN = build/signoff/offset_samples
+model-runs: rtl lvs layout
+	for corner in tt slow fast; do \
+	    signoff sim layout/core.toml model --corner $$corner --out build/signoff/model_$$corner & \
+	done; wait
+
+offset-samples: rtl
+	signoff sim signoff/taycap.toml offset --out $(OFFSET_RUN)
+
+plots:
+	@test -n "$(RUN_NAME)" || { echo "make plots RUN_NAME='the run that made the model tables'"; exit 1; }
+	$(PYTHON) scripts/plots.py '$(MODEL_RUNS)' $(OFFSET_RUN) doc
+	$(PYTHON) scripts/count_tables.py '$(MODEL_RUNS)' "$(RUN_NAME)" doc/count_tables.md
 
 # TESTS
 # The project's own tests, then every signoff configuration in full.

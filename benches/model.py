@@ -169,6 +169,20 @@ def parse_counts(lines):
     return table
 
 
+def check_registered(panel, count, differences, offset_volts, doubt_volts=3e-3):
+    """The counter's count against the one that the window's 32 margin samples imply.
+
+    ready stays high once set, so a window that never registered would leave the last
+    window's count in place. Samples within doubt_volts of the trip may go either way.
+    """
+    if len(differences) != 32:
+        raise SampleError(f"the {panel} pF window has {len(differences)} margin samples, not 32")
+    implied = sum(difference > offset_volts for difference in differences)
+    doubtful = sum(abs(difference - offset_volts) < doubt_volts for difference in differences)
+    if abs(implied - count) > doubtful:
+        raise SampleError(f"the {panel} pF window counted {count}, but its decisions imply {implied}")
+
+
 def count_error(model, transistors):
     """Largest count difference between the model at the sweep code and the transistors."""
     if not transistors:
@@ -230,22 +244,25 @@ def main():
                      build_deck("benches/offset.sp", header, netlist, root, {}), "offset.txt"))
         results = run_all(jobs, workers)
 
+        offset_volts = offset.offset_mv(offset.parse(results["offset"])) / 1e3
         transistors = {}
         for index, scan in enumerate(SCANS_PF):
-            high, runs, _, _ = windows.parse(results[f"scan{index}"])
+            high, runs, margins, _ = windows.parse(results[f"scan{index}"])
             if len(runs) != len(scan):
                 raise SampleError(f"scan {index} has {len(runs)} windows, not {len(scan)}")
             for panel, window in zip(scan, runs):
                 count, _, ready = windows.decode(window, high)
                 if not ready:
                     raise SampleError(f"the {panel} pF window was not registered")
+                slot = scan.index(panel)
+                check_registered(panel, count, [difference for window, _, difference in margins
+                                                if window == slot], offset_volts)
                 transistors[panel] = count
         fits = {}
         supply = None
         for code in CODES:
             supply, shares = parse_shares(results[f"share{code}"])
             fits[code] = sampler_fit.fit(supply, shares)
-        offset_volts = offset.offset_mv(offset.parse(results["offset"])) / 1e3
 
         sets = parameter_sets(fits, offset_volts, supply)
         tables = {name: run_model(root, parameters) for name, parameters in sets.items()}

@@ -41,6 +41,37 @@ class CountErrorTest(unittest.TestCase):
             model.count_error(self.model, {})
 
 
+class RegisteredTest(unittest.TestCase):
+    def margins(self, ones):
+        return [0.2] * ones + [-0.2] * (32 - ones)
+
+    def test_count_matches_decisions(self):
+        model.check_registered(20, 7, self.margins(7), 0.0)
+
+    def test_stale_count(self):
+        with self.assertRaises(SampleError):
+            model.check_registered(45, 0, self.margins(2), 0.0)
+        with self.assertRaises(SampleError):
+            model.check_registered(45, 3, self.margins(1), 0.0)
+
+    def test_offset_moves_the_trip(self):
+        differences = self.margins(5)
+        differences[5] = -0.01
+        model.check_registered(20, 6, differences, -0.02)
+        with self.assertRaises(SampleError):
+            model.check_registered(20, 6, differences, 0.0)
+
+    def test_doubtful_sample(self):
+        differences = self.margins(4) + []
+        differences[4] = 0.001
+        model.check_registered(20, 4, differences, 0.0)
+        model.check_registered(20, 5, differences, 0.0)
+
+    def test_missing_samples(self):
+        with self.assertRaises(SampleError):
+            model.check_registered(20, 7, self.margins(7)[:31], 0.0)
+
+
 class SeparationTest(unittest.TestCase):
     def test_best_code_then_least_step(self):
         # code 0 falls by 2 for every 5 pF, code 7 by 1; the 30 to 35 pF step has neither
