@@ -7,6 +7,12 @@ below held for the plan. The table gives the failing case, how serious it is, wh
 changed and which test or run now covers it. Figures quoted as results name the run that
 made them in the README's results table.
 
+Rows M1 to M3 come from a review of the real-number model, its bench, the logic benches,
+the flow script and the Cpy fault, which read the sources and worked cases by arithmetic
+and in Icarus; it made no transistor run. It found the model's recurrence, count convention
+and offset sign, the bench's independent tally, the reset test's starting states and the
+flow's constraint arithmetic holding.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 26 26
@@ -135,6 +141,31 @@ made them in the README's results table.
      - minor
      - The second run is to replay the AVDD-domain d, clk and rst into the down-shifters.
      - Not built yet: row ``power`` in signoff/pending.
+   * - M1
+     - The circuit fault that moves a model parameter (select switches as share switches,
+       Cpy 54.8 fF) changes the schematic sampler only. The model bench runs on the drawn
+       sampler in the core configuration, so the fault leaves every model figure unchanged.
+     - serious
+     - Not mended. The fault stays on the schematic's ``sampler_cpy`` row; a fault that the
+       core configuration simulates waits with that configuration.
+     - Row ``fault_model_core`` in signoff/pending.
+   * - M2
+     - The model bench runs about 18 window-runs a corner (three scans and eight share runs
+       of the whole front end at two references), 55 over three corners against the 27 of
+       the CPU budget.
+     - minor
+     - Not mended. Shorter share runs (one settling cycle, seven shares a reference) would
+       halve them.
+     - Row ``model_bench_cost`` in signoff/pending.
+   * - M3
+     - ready stays high once set, so a later window that never registered would leave the
+       previous count in place and pass, for example a lost 45 pF window after a 40 pF one
+       that also counts 0.
+     - minor
+     - benches/model.py checks each count against the decisions that its 32 margin samples
+       imply, allowing samples within 3 mV of the trip. windows.py does not yet.
+     - tests/test_model_bench.py (RegisteredTest); the check passed on the three model
+       runs of 2026-12-24. Row ``stale_count_check`` in signoff/pending.
 
 Changes after review
 --------------------

@@ -36,6 +36,10 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
 | y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
 | Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
+| Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | by hand, `signoff sim layout/core.toml model`, 2026-12-24 |
+| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | by hand, as above |
+| Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | by hand, `signoff sim signoff/taycap.toml logic`, 2026-12-24 |
+| Comparator input-referred noise, estimate from .noise (stretch) | ≤ 1 mV rms | 239 uV rms at tt | by hand, `signoff sim signoff/taycap.toml noise --corner tt`, 2026-12-24 |
 | Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | by hand, `signoff sim signoff/taycap.toml flow`, 2026-12-24 |
 | Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | by hand, as above |
 | Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
@@ -67,7 +71,8 @@ make test
 | crossings/ | the configuration of the crossings of the specification's ranges (crossings.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
 | scripts/ | the counter's synthesis and its SPICE netlister, the flow's figures, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), and crossings_doc.py, which writes doc/crossings.md from the crossings' run |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
-| doc/ | design review, design failures and the crossings' results (crossings.md) |
+| model/ | the real-number model of the channel, its readout with the counter, and the count-table top |
+| doc/ | the datasheet, its plots and count tables, design review, design failures and the crossings' results (crossings.md) |
 
 ## Ports
 
@@ -142,8 +147,25 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 | Fault | Slip | Row it must fail |
 |---|---|---|
 | code_bus_reversed | the code bus reversed where the sampler instantiates the Cs bank; codes 0, 2 and 7 read the same, code 1 gives 1.25 pF | `sampler_cs_code1`, typical corner |
+| select_switch_oversized | the seven unit select switches instantiated as the share switch (tgate) in place of tgate_select; Cpy, one of the model's parameters, rises to 54.8 fF at code 2 (`signoff sim` sampler at tt, code 2, on a patched copy, 2026-12-24) | `sampler_cpy`, typical corner |
+| window_off_by_one | the counter's window constant 31 in place of 32, so the count leaves out cycle 32 | `logic_bench` |
 
-The fault replaces the earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. The second circuit fault (one that moves a figure of the model), the layout fault and the logic fault are not built yet and stand in signoff/pending.
+The fault replaces the earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. The layout fault is not built yet. The Cpy fault changes the schematic sampler, while the model bench runs on the drawn one in the core configuration, outside CI, so no fault yet moves a figure of that model. Both stand in signoff/pending.
+
+### Model and logic
+
+The real-number model (model/channel_model.sv) computes Vx(n) from Gp1 to Gp3 with each code's Cs, Cpy and Cpx, the comparator's offset and AVDD, all given as plusargs. model/readout_model.sv feeds its decisions through the down-shifters' delay into rtl/window_counter.sv, and model/model_table.sv prints the count for every code and every Cp from 10 to 50 pF. tests/test_model.py holds it to the architecture's reference counts (12, 10, 7, 7, 3, 0 at 10, 15, 20, 21, 30 and 50 pF).
+
+The model bench (benches/model.py, a command bench of the core configuration) runs at one corner:
+
+- a share run of the whole front end for each code, with a known reference panel on e0 at 4 and 8 times the nominal Cs, from which Cs, Cpy and Cpx are fitted;
+- the offset deck on the extracted comparator with no mismatch;
+- three selector scans of the channel at code 2 over 10 to 50 pF in 5 pF steps, each count checked against the decisions that its margin samples imply;
+- the model three times (ideal, with the extracted parasitics, and with each code's Cs error and the offset), written to count_tables.csv.
+
+It prints `max_count_error` and `least_separation` with the fitted parameters. Run by hand at tt, slow and fast on 2026-12-24 (`make model-runs`), the model matched the transistors at every Cp and corner (0 counts), and the best code separated every 5 pF step by 1, 2 and 2 counts. `make plots` turns those runs into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. doc/datasheet.md gathers the figures.
+
+The logic command bench (benches/logic.sh) runs the self-checking bench benches/logic_bench.sv, which drives the model and the counter through windows at several Cp and codes with threshold changes and rst_n pulses and checks each count, touch and ready against its own tally of the model's decisions, and the Icarus reset test benches/logic_reset.sv, which counts unknown output bits after rst_n from unknown, random and reached states.
 
 ### Routed counter
 
@@ -162,4 +184,4 @@ A window of the whole channel costs several times the 60 s of one core that the 
 
 None of them reaches 60 s, so the core configuration stays out of CI and the window cost stands in signoff/pending. The benches now run Gear order 2 at trtol 1 with the buffered binary bank, because on this machine backward Euler made a CI run longer than its 120-minute limit: a clean-clone run of commit 289b567 under backward Euler had not finished the first two-window pair runs after 22 minutes, which puts its 86 windows past two hours on 8 cores. That run was stopped there. The nodes that leave the rails at clock edges in the run that stalled (z, the preamp outputs and three stack nodes, doc/failures.md) are the next place to look.
 
-The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. A clean-clone run of the present commit was started on 2026-12-24 and had not finished when this section was written, so its times and the renewed figures of the results table are still to be entered.
+The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. The landing check of commit 742f823 (Gear order 2, the buffered binary bank) passed in 4712 s; its figures were not kept, so the results table still names the runs above.

@@ -1,0 +1,150 @@
+# taycap datasheet
+
+taycap is one capacitance-to-digital readout channel for a projected-capacitance touch panel on IHP SG13G2. A first-order passive sigma-delta modulator uses the panel electrode (Cp, 10 to 50 pF) as its summing capacitor, so the channel has no integrating amplifier. Each 1 MHz cycle a sampling capacitor Cs is charged to AVDD or left empty, as the last decision sets, and then shares its charge with the panel. A clocked comparator decides the panel voltage against AVDD/2, and a 1.2 V counter counts the one-decisions over a 33-cycle window. The count falls as Cp grows, and a touch flag compares it with a threshold pin.
+
+The z-domain transfer with parasitics follows the Bo Liu thesis ("On-Chip Touch Sensor Readout Circuit Using Passive Sigma-Delta Modulator Capacitance-to-Digital Converter", Chapter IV, section 4.1):
+
+    Vx(n) = Gp1 AVDD - Gp2 d(n) AVDD + Gp3 Vx(n-1),   d(n) = [Vx(n-1) > AVDD/2 + Vos]
+    Gp1 = (Cs + Cpy)/Ct,  Gp2 = Cs/Ct,  Gp3 = (Cp + Cpx)/Ct,  Ct = Cs + Cpy + Cp + Cpx
+
+The count is the number of one-decisions in cycles 1 to 32 of the window, which starts from Vx(0) = 0 after the reset cycle.
+
+## Ports
+
+| Port | Dir | Domain | Meaning |
+|---|---|---|---|
+| avdd, avss | supply | 3.0 to 3.6 V | analog supply and ground |
+| dvdd, dvss | supply | 1.08 to 1.32 V | logic supply and ground |
+| clk | in | AVDD | 1 MHz, 50 % duty |
+| rst | in | AVDD | high for cycle 0 of each window |
+| vth | in | analog | threshold, AVDD/2 from an external divider |
+| ibias | in | analog | 2 uA sunk into the channel |
+| code[2:0] | in | AVDD | Cs = 0.25 pF x (1 + code) |
+| sel[1:0] | in | AVDD | electrode e0 to e3, changed only within 20 ns after rst rises |
+| e0..e3 | inout | analog | panel electrodes |
+| threshold[5:0] | in | DVDD | touch asserted when count >= threshold |
+| rst_n | in | DVDD | asynchronous reset of the logic |
+| count[5:0] | out | DVDD | one-decisions of the last whole window |
+| touch, ready | out | DVDD | touch flag; ready is high once a whole window has been counted |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| AVDD | 3.0 to 3.6 V |
+| DVDD | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Panel Cp | 10 to 50 pF |
+| Clock | 1 MHz, 33 cycles a window |
+| Corners | tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C, wcs passives), fast (ff, 3.6 V, 1.32 V, 85 C, bcs passives) |
+
+## Results
+
+Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
+
+- CI: `.ci/run` on a clean clone of commit 59de4a3, 2026-12-24 (thermometer Cs bank, backward Euler). The present circuit's binary bank gives the same Vx within 0.005 mV on the 10 pF window.
+- hand-sch: `signoff sim signoff/taycap.toml BENCH` at the present circuit, 2026-12-24, Gear order 2.
+- model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`).
+- core-sampler: `signoff sim layout/core.toml sampler --corner tt --at code=2`, 2026-12-24.
+
+| Figure | Limit | tt | slow | fast | Kind, run |
+|---|---|---|---|---|---|
+| Count at 10 / 20 / 30 / 50 pF, code 2 | within 1 of 12 / 7 / 3 / 0 at tt | 12 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | schematic, CI |
+| Count at 10 / 20 / 30 / 50 pF, code 2 | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | extracted, model-run |
+| The same, model | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | model, model-run |
+| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, model-run |
+| Separation of 15 and 21 pF | at least 2 | 2 | 2 | 3 | schematic, CI |
+| Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in 15, 3 in one | | | schematic, CI |
+| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, model-run |
+| 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
+| Comparator offset sigma, 30 samples | at most 10 mV | 4.40 mV | 4.37 mV | 4.64 mV | schematic, hand-sch |
+| Comparator offset, no mismatch | | -2.5 mV | -2.5 mV | -2.5 mV | extracted, model-run (1 mV ramp steps) |
+| Cs at code 2 | 0.75 pF within 1 % at tt | 0.7486 pF | 0.8237 pF | 0.6749 pF | schematic, CI and hand-sch |
+| Cs at code 2 | | 0.7546 pF | 0.8283 pF | 0.6800 pF | extracted, model-run |
+| Cpy at code 2 | at most 45 fF at tt | 33.6 fF | 34.6 fF | 32.5 fF | schematic, CI and hand-sch |
+| Cpy at code 2 | at most 45 fF at tt | 80.9 fF | 81.1 fF | 80.7 fF | extracted, model-run (missed) |
+| Cpx at code 2, all of x but the panel | 200 fF budget | 67.6 fF | 67.2 fF | 63.5 fF | extracted, model-run |
+| Power, 20 pF, code 2 | at most 60 uW at tt | 40.3 uW | | | schematic, by hand (power deck at tt, 109-cell counter) |
+
+Every extracted figure above comes from runs by hand: the core configuration (layout/core.toml) is not run in CI, because a window costs several times the CPU budget's 60 s (README, Run time). The extracted pair and offset rows have not been run. The extracted Cpy misses its budget, and the sampler's y route must shrink (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
+
+The count tables for every code and Cp, at every corner, are in doc/count_tables.md (generated by scripts/count_tables.py from model-run). Each corner has three tables: ideal (nominal Cs, no parasitics, no offset), with the extracted parasitics, and with each code's Cs error and the offset.
+
+![Count against Cp](count_vs_cp.png)
+
+The plot shows the model's count for codes 0, 2, 4 and 7 and the transistor count at code 2, from model-run (scripts/plots.py).
+
+## Power
+
+The power deck runs one 20 pF window at code 2 with the counter as kit standard cells. It gave 40.3 uW at tt (39.4 uW from AVDD with the bias current, 0.96 uW from DVDD), by hand on the deck that signoff generates, with the 109-cell counter of the first synthesis. The counter now comes from the flow's own synthesis (98 cells), and the deck has not been rerun on it. In CI the deck stops at its 5-minute limit, so the power row stays pending.
+
+Only the two supply totals are simulated. The split below is an estimate from the bias currents and the charge moved each cycle, at 3.3 V and 1 MHz.
+
+| Block | Estimate | Basis |
+|---|---|---|
+| Bias input | 6.6 uW | 2 uA from AVDD |
+| Comparator tail | 13.2 uW | 4 uA from AVDD |
+| Phase generator ramps | 1.7 uW | 1 uA sink during ph2 |
+| Cs and Cpy recharge | about 6 uW | (Cs + Cpy) from Vx to AVDD each cycle |
+| Switch drivers, latch, down-shifters | about 12 uW | the rest of the AVDD total |
+| Counter | 0.96 uW | DVDD total |
+
+## Comparator
+
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (hand-sch), against 10 mV.
+
+![Offset histogram](offset_histogram.png)
+
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (benches/noise.sp) holds the latch in reset and refers the preamplifier's output noise to its input by its gain of 7.06. At tt it gives 239 uV rms (stretch row comparator_noise_estimate, hand-sch). The latch's own noise and the sampling are not in this figure. A decision therefore flips at random only when Vx lies within about 1 mV (four sigma) of the trip point. The least margin of Vx from vth in the table bench was 0.068 mV at tt (CI), so a count may differ by one from window to window at a Cp that sits on a count step.
+
+## Area
+
+| Block | Area | Run |
+|---|---|---|
+| Sampler (Cs bank, switches, reset) | 10,220 um2 | drawn, `make core` steps by hand |
+| Comparator | 968.8 um2 | drawn, as above |
+| Window counter | 12,541 um2 die, 1,778 um2 of cells | the flow run by hand (`make flow`) |
+
+The selector, phase generator and down-shifters are not drawn.
+
+## Crossings
+
+Each block's shortest bench ran once at six crossings of the ranges (slow and cold with typical and bcs passives, fast and hot at 3.0 V, fast with wcs passives, sf hot and fs cold at 3.0 V). Every sampler, offset and pair bar was met, and the separation sat at its limit of 2 at four crossings. doc/crossings.md has the figures and the run.
+
+## Moving to SG13G2
+
+We moved the channel from 3.3 V, 0.35 um to SG13G2's thick-oxide devices on AVDD and its 1.2 V core for the counter. The three coefficients move as follows, at 20 pF and code 2.
+
+| Case | Cs | Cpy | Cpx | Gp1 | Gp2 | Gp3 |
+|---|---|---|---|---|---|---|
+| 0.35 um estimate (thesis, section 4.1) | 0.75 pF | 50 fF | 200 fF | 0.03810 | 0.03571 | 0.96190 |
+| SG13G2 extracted, tt | 0.7546 pF | 80.9 fF | 67.6 fF | 0.03997 | 0.03610 | 0.96003 |
+| SG13G2 extracted, slow | 0.8283 pF | 81.1 fF | 67.2 fF | 0.04335 | 0.03949 | 0.95665 |
+| SG13G2 extracted, fast | 0.6800 pF | 80.7 fF | 63.5 fF | 0.03653 | 0.03265 | 0.96347 |
+
+- **MIM density.** The MIM gives 1.5 fF/um2 plus 0.04 fF/um of edge, so a 250 fF unit is 12.86 um square (the 0.35 um design used 125 fF units). The MIM corner moves every unit together by about 10 % (+10.4 % at slow, -9.3 % at fast, extracted), so Gp1 and Gp2 move by 8 to 9 % between the corners, while Gp3 moves by 0.7 %. This sets the corner spread of the count table (13/9/5 at slow against 12/7/2 at fast for 10/20/30 pF). Matching is left to the common-centroid array.
+- **Thick-oxide thresholds.** sg13_hv devices pass mid-rail poorly at slow and cold, so every switch is a transmission gate sized for its time constant at slow: the selector's TG stays under 2.5 kohm at 2 V, S5 is 0.25 kohm, and S1's PMOS is 0.73 kohm near the supply. The wider switches add diffusion to x and y. On x the selector, S3, S5 and the preamp gate add up to 67.6 fF, a third of the 0.35 um estimate, so Gp3 is lower by 0.0019. The down-shifter runs a thick-oxide inverter from DVDD, whose PMOS turns on only once the input falls below DVDD less its threshold, so its input trips near 0.5 V.
+- **Charge injection.** The Cpy and Cpx above are fitted from charge shares, so they include the charge that the switches inject at each edge as far as it moves with AVDD - Vx. We did not separate injection from static capacitance. The extracted Cpy (80.9 fF) is 47 fF above the schematic's 33.6 fF, mostly wiring on y, and it sets Gp1 - Gp2 to 0.0039 against 0.0024 in the 0.35 um estimate. Cpy counts about twice as hard as Cs, because y is charged to AVDD in every cycle, so the extracted counts at tt sit one or two above the ideal ones from 10 to 35 pF.
+
+## Devices
+
+| Device | Choice | Reason |
+|---|---|---|
+| Cs units | cap_cmim, 12.86 um square, 250 fF | densest capacitor; unit 0 always in, binary groups of 1, 2 and 4 switched by code0 to code2 |
+| Select switches | TG, 0.5 um NMOS and PMOS | one 250 fF unit each; near minimum to keep Cpy low |
+| Park NMOS | 2 um, two fingers | holds an unselected top plate against the z edges |
+| S1 | TG, 8 um PMOS | 0.73 kohm at slow near the supply; stronger than the bottom-plate path so y is never kicked above AVDD |
+| S2, S4 | TG, 1.5 um PMOS, 0.5 um NMOS | 3.7 kohm at slow; the bottom-plate edge stays slow |
+| S3 | TG, 2 um, two fingers | under 5 kohm over the x range at slow |
+| S5 | NMOS, 5 um, two fingers | 0.25 kohm at slow; discharges a 50 pF panel from 2 V in cycle 0 |
+| Selector | TG, 2.5 um NMOS and 4 um PMOS, two fingers | under 2.5 kohm at 2 V, with S5 under 2 kohm at slow |
+| Input pair | sg13_hv NMOS 8/1 um, two fingers | 8 um2 for 3.5 mV of pair offset |
+| Loads | PMOS diodes 1/4 um | low gm for a gain near 7; 4 um2 for 0.5 mV |
+| Tail | two 2/2 um NMOS copies of the bias diode | 4 uA from the 2 uA input, a clean 1:2 ratio |
+| StrongARM inputs | NMOS 4/0.5 um | holds the latch offset near 10 mV before the preamp gain |
+| Down-shifter | HV inverter on DVDD, then an LV inverter | the input swings to AVDD; under 50 ns at 1.08 V, ss, -40 C |
+| Counter | kit standard cells from the flow's synthesis | 6-bit count, routed by the stock OpenROAD flow |
+
+## Logic
+
+The window counter (rtl/window_counter.sv) samples d and rst on the falling edge of the shifted clock, clears on cycle 0 and registers the count after exactly 32 decisions. A self-checking bench around the model (benches/logic_bench.sv) and an Icarus reset test (benches/logic_reset.sv) run in CI. The routed counter has 378 ns of setup slack and 0.185 ns of hold slack over the slow and fast corners with a 5 % derate, and no routing, antenna or DRC violation other than the 15 global density rules, which apply after the chip's fill (`make flow` by hand, 2026-12-24).
