@@ -91,7 +91,7 @@ Only the two supply totals are simulated. The split below is an estimate from th
 
 ## Comparator
 
-The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (hand-sch), against 10 mV.
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (hand-sch), against 10 mV. Without mismatch the schematic trips between -1 and 0 mV at all six crossings (doc/crossings.md), and the extracted comparator between -3 and -2 mV at tt, slow and fast (model-run), so the drawn comparator adds about 2 mV of systematic offset. Its sigma over mismatch has not been run on the extracted netlist.
 
 ![Offset histogram](offset_histogram.png)
 
