@@ -15,33 +15,30 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads). The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 59de4a3 with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN), and **by hand** is the power deck that signoff generates, run alone in ngspice at tt. That commit had the thermometer Cs bank and a comparator tail of one device with m=2. The present circuit has the binary bank with code buffers and a tail of two instances; on the 10 pF window at tt its Vx at all 32 decisions lies within 0.005 mV of the thermometer bank's (two runs side by side, 2026-12-24), but the rows have not yet been run on it whole (see Run time).
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit d6fdaeb with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN with only the power row open, faults 3 of 3 caught, 4103 s on 8 cores). **By hand** names its command.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Count of 10, 20, 30, 50 pF at tt (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 12, 7, 3, 0 | CI, table, tt |
+| Count of 10, 20, 30, 50 pF at tt (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 12, 7, 3, 0 (slow 12, 8, 4, 0; fast 11, 6, 1, 0) | CI, table |
 | Largest count rise with Cp, tt / slow / fast | 0 | 0 / 0 / 0 | CI, table |
 | Touch flag errors, threshold 10 (function_typical, function_corners) | 0 | 0 at tt, slow and fast | CI, table |
-| Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.068 / 5.98 / 0.267 mV | CI, table |
-| Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 (9, 7) / 2 (10, 8) / 3 (9, 6) | CI, pair |
+| Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.026 / 6.03 / 0.352 mV | CI, table |
+| Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 / 2 / 3 | CI, pair |
 | Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in 15 samples, 3 in one | CI, pair |
-| 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 (count 7 at tt, 8 at slow) | CI, ripple |
+| 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
-| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 3.77 / 3.70 / 3.89 mV | CI, offset |
-| The same with the tail as two instances, Gear order 2 at trtol 1 | ≤ 10 mV | 4.40 / 4.37 / 4.64 mV | by hand, `signoff sim signoff/taycap.toml offset` at commit 742f823's settings, 2026-12-24 |
-| Sampler at slow and fast, codes 0, 2, 7, binary bank with code buffers, Gear order 2 | residual ≤ 0.1 % at slow; y ≤ 300 mV, top plates ≥ −300 mV at fast | 4.3e-6 %; 145 mV, −166 mV | by hand, `signoff sim` sampler, 2026-12-24 |
-| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD); not measured in CI (signoff/pending) | by hand, power, tt |
-| Cs error at codes 0, 2, 7, tt | ±1 % | −0.39 %, −0.19 %, +0.01 % | CI, sampler |
-| Cs error at code 1, tt, binary bank without code buffers | ±1 % | −0.31 % | by hand, `signoff sim` sampler at code 1, commit 8895782 |
+| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.40 / 4.37 / 4.64 mV | CI, offset |
+| Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 239 / 213 / 260 uV rms | CI, noise |
+| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD) with the earlier 109-cell counter; not measured in CI, where the deck stops at its 5-minute limit (signoff/pending) | by hand, power deck at tt |
+| Cs error at codes 0 to 7, tt | ±1 % | −0.38, −0.31, −0.18, −0.12, −0.08, −0.05, −0.02, +0.01 % | CI, sampler |
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
-| y above AVDD / lowest top plate, fast | ≤ 300 mV / ≥ −300 mV | 145 mV / −165 mV | CI, sampler |
-| Largest residual at the end of a phase, slow | ≤ 0.1 % | 0.00003 % | CI, sampler |
+| y above AVDD / lowest top plate, fast, codes 0, 2, 7 | ≤ 300 mV / ≥ −300 mV | 145 mV / −166 mV | CI, sampler |
+| Largest residual at the end of a phase, slow, codes 0, 2, 7 | ≤ 0.1 % | 4.3e-6 % | CI, sampler |
+| Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | CI, logic |
+| Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | CI, flow |
+| Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | CI, flow |
 | Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | by hand, `signoff sim layout/core.toml model`, 2026-12-24 |
-| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | by hand, as above |
-| Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | by hand, `signoff sim signoff/taycap.toml logic`, 2026-12-24 |
-| Comparator input-referred noise, estimate from .noise (stretch) | ≤ 1 mV rms | 239 uV rms at tt | by hand, `signoff sim signoff/taycap.toml noise --corner tt`, 2026-12-24 |
-| Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | by hand, `signoff sim signoff/taycap.toml flow`, 2026-12-24 |
-| Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | by hand, as above |
+| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | by hand, as above |
 | Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
@@ -184,4 +181,4 @@ A window of the whole channel costs several times the 60 s of one core that the 
 
 None of them reaches 60 s, so the core configuration stays out of CI and the window cost stands in signoff/pending. The benches now run Gear order 2 at trtol 1 with the buffered binary bank, because on this machine backward Euler made a CI run longer than its 120-minute limit: a clean-clone run of commit 289b567 under backward Euler had not finished the first two-window pair runs after 22 minutes, which puts its 86 windows past two hours on 8 cores. That run was stopped there. The nodes that leave the rails at clock edges in the run that stalled (z, the preamp outputs and three stack nodes, doc/failures.md) are the next place to look.
 
-The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. The landing check of commit 742f823 (Gear order 2, the buffered binary bank) passed in 4712 s; its figures were not kept, so the results table still names the runs above.
+The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. The landing check of commit 742f823 (Gear order 2, the buffered binary bank) passed in 4712 s. The clean-clone `.ci/run` of commit d6fdaeb, with the logic, flow, noise and the two new faults added, took 4103 s on 8 cores (spec 3911 s, faults 164 s), so the 30-minute aim is still missed.

@@ -42,7 +42,7 @@ The count is the number of one-decisions in cycles 1 to 32 of the window, which 
 
 Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
 
-- CI: `.ci/run` on a clean clone of commit 59de4a3, 2026-12-24 (thermometer Cs bank, backward Euler). The present circuit's binary bank gives the same Vx within 0.005 mV on the 10 pF window.
+- CI: `.ci/run` on a clean clone of commit d6fdaeb, 2026-12-24 (verdict SIGNOFF OPEN, only the power row open).
 - hand-sch: `signoff sim signoff/taycap.toml BENCH` at the present circuit, 2026-12-24, Gear order 2.
 - model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`).
 - core-sampler: `signoff sim layout/core.toml sampler --corner tt --at code=2`, 2026-12-24.
@@ -57,9 +57,9 @@ Three kinds of figure appear side by side. **Schematic** figures come from the h
 | Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in 15, 3 in one | | | schematic, CI |
 | Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, model-run |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
-| Comparator offset sigma, 30 samples | at most 10 mV | 4.40 mV | 4.37 mV | 4.64 mV | schematic, hand-sch |
+| Comparator offset sigma, 30 samples | at most 10 mV | 4.40 mV | 4.37 mV | 4.64 mV | schematic, CI |
 | Comparator offset, no mismatch | | -2.5 mV | -2.5 mV | -2.5 mV | extracted, model-run (1 mV ramp steps) |
-| Cs at code 2 | 0.75 pF within 1 % at tt | 0.7486 pF | 0.8237 pF | 0.6749 pF | schematic, CI and hand-sch |
+| Cs at code 2 | 0.75 pF within 1 % at tt | 0.7486 pF | 0.8237 pF | 0.6749 pF | schematic, CI (tt), hand-sch |
 | Cs at code 2 | | 0.7546 pF | 0.8283 pF | 0.6800 pF | extracted, model-run |
 | Cpy at code 2 | at most 45 fF at tt | 33.6 fF | 34.6 fF | 32.5 fF | schematic, CI and hand-sch |
 | Cpy at code 2 | at most 45 fF at tt | 80.9 fF | 81.1 fF | 80.7 fF | extracted, model-run (missed) |
@@ -91,11 +91,11 @@ Only the two supply totals are simulated. The split below is an estimate from th
 
 ## Comparator
 
-The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (hand-sch), against 10 mV. Without mismatch the schematic trips between -1 and 0 mV at all six crossings (doc/crossings.md), and the extracted comparator between -3 and -2 mV at tt, slow and fast (model-run), so the drawn comparator adds about 2 mV of systematic offset. Its sigma over mismatch has not been run on the extracted netlist.
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (CI), against 10 mV. Without mismatch the schematic trips between -1 and 0 mV at all six crossings (doc/crossings.md), and the extracted comparator between -3 and -2 mV at tt, slow and fast (model-run), so the drawn comparator adds about 2 mV of systematic offset. Its sigma over mismatch has not been run on the extracted netlist.
 
 ![Offset histogram](offset_histogram.png)
 
-The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (benches/noise.sp) holds the latch in reset and refers the preamplifier's output noise to its input by its gain of 7.06. At tt it gives 239 uV rms (stretch row comparator_noise_estimate, hand-sch). The latch's own noise and the sampling are not in this figure. A decision therefore flips at random only when Vx lies within about 1 mV (four sigma) of the trip point. The least margin of Vx from vth in the table bench was 0.068 mV at tt (CI), so a count may differ by one from window to window at a Cp that sits on a count step.
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (benches/noise.sp) holds the latch in reset and refers the preamplifier's output noise to its input by its gain of 7.06. It gives 239, 213 and 260 uV rms at tt, slow and fast (stretch row comparator_noise_estimate, CI). The latch's own noise and the sampling are not in this figure. A decision therefore flips at random only when Vx lies within about 1 mV (four sigma) of the trip point. The least margin of Vx from vth in the table bench was 0.026 mV at tt (CI), so a count may differ by one from window to window at a Cp that sits on a count step.
 
 ## Area
 
@@ -103,7 +103,7 @@ The input-referred noise is an estimate from .noise, because ngspice has no peri
 |---|---|---|
 | Sampler (Cs bank, switches, reset) | 10,220 um2 | drawn, `make core` steps by hand |
 | Comparator | 968.8 um2 | drawn, as above |
-| Window counter | 12,541 um2 die, 1,778 um2 of cells | the flow run by hand (`make flow`) |
+| Window counter | 12,541 um2 die, 1,778 um2 of cells | the flow run by hand (`make flow`, 2026-12-24) |
 
 The selector, phase generator and down-shifters are not drawn.
 
@@ -147,4 +147,4 @@ We moved the channel from 3.3 V, 0.35 um to SG13G2's thick-oxide devices on AVDD
 
 ## Logic
 
-The window counter (rtl/window_counter.sv) samples d and rst on the falling edge of the shifted clock, clears on cycle 0 and registers the count after exactly 32 decisions. A self-checking bench around the model (benches/logic_bench.sv) and an Icarus reset test (benches/logic_reset.sv) run in CI. The routed counter has 378 ns of setup slack and 0.185 ns of hold slack over the slow and fast corners with a 5 % derate, and no routing, antenna or DRC violation other than the 15 global density rules, which apply after the chip's fill (`make flow` by hand, 2026-12-24).
+The window counter (rtl/window_counter.sv) samples d and rst on the falling edge of the shifted clock, clears on cycle 0 and registers the count after exactly 32 decisions. A self-checking bench around the model (benches/logic_bench.sv) and an Icarus reset test (benches/logic_reset.sv) run in CI, with no failed check and no unknown output. The routed counter has 378 ns of setup slack and 0.185 ns of hold slack over the slow and fast corners with a 5 % derate, and no routing, antenna or DRC violation other than the 15 global density rules, which apply after the chip's fill (CI).
