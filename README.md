@@ -160,7 +160,7 @@ The model bench (benches/model.py, a command bench of the core configuration) ru
 - three selector scans of the channel at code 2 over 10 to 50 pF in 5 pF steps, each count checked against the decisions that its margin samples imply;
 - the model three times (ideal, with the extracted parasitics, and with each code's Cs error and the offset), written to count_tables.csv.
 
-It prints `max_count_error` and `least_separation` with the fitted parameters. Run by hand at tt, slow and fast on 2026-12-24 (`make model-runs`), the model matched the transistors at every Cp and corner (0 counts), and the best code separated every 5 pF step by 1, 2 and 2 counts. `make plots` turns those runs into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. doc/datasheet.md gathers the figures.
+It prints `max_count_error` and `least_separation` with the fitted parameters. Run by hand at tt, slow and fast on 2026-12-24 (`make model-runs`), the model matched the transistors at every Cp and corner (0 counts), and the best code separated every 5 pF step by 1, 2 and 2 counts. `make plots` turns those runs into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
 The logic command bench (benches/logic.sh) runs the self-checking bench benches/logic_bench.sv, which drives the model and the counter through windows at several Cp and codes with threshold changes and rst_n pulses and checks each count, touch and ready against its own tally of the model's decisions, and the Icarus reset test benches/logic_reset.sv, which counts unknown output bits after rst_n from unknown, random and reached states.
 
