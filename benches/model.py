@@ -250,13 +250,12 @@ def main():
             high, runs, margins, _ = windows.parse(results[f"scan{index}"])
             if len(runs) != len(scan):
                 raise SampleError(f"scan {index} has {len(runs)} windows, not {len(scan)}")
-            for panel, window in zip(scan, runs):
+            for slot, (panel, window) in enumerate(zip(scan, runs)):
                 count, _, ready = windows.decode(window, high)
                 if not ready:
                     raise SampleError(f"the {panel} pF window was not registered")
-                slot = scan.index(panel)
-                check_registered(panel, count, [difference for window, _, difference in margins
-                                                if window == slot], offset_volts)
+                check_registered(panel, count, [difference for index, _, difference in margins
+                                                if index == slot], offset_volts)
                 transistors[panel] = count
         fits = {}
         supply = None
