@@ -30,3 +30,7 @@ The run that stalled at 7.502 us was saved node by node. In it, several nodes le
 
 ## Code pins kicked by the select switches
 The first binary Cs bank drove each select switch's NMOS gate straight from its code pin, which the bench feeds through 10 kohm. Every top-plate edge then kicked the pin through the gate capacitance of up to four switches (code1 moved between 3.25 and 3.38 V at 3.3 V), so a static pin became a node that moved every cycle. Two inverters a bit now drive the select gates, and the pin sees one inverter gate alone. On the one-window table deck at tt the buffered bank took 504 s, the unbuffered one 493 s and the thermometer bank of the first channel 621 s, in three runs side by side.
+
+## Extracted sampler over its Cpy budget
+
+The drawn sampler loads y with 80.9 fF at code 2 and tt against the 45 fF budget, where the schematic's estimate gives 33.6 fF (the model bench's share runs at tt, slow and fast, and `signoff sim layout/core.toml sampler` at tt, 2026-12-24). The y route between the bank, S1 and S3 and the select switches' diffusion carry about 47 fF more than the schematic's wire load. Cpy rises with code, from 36 fF at code 0 to 112 fF at code 7, as each switched-in unit adds its switch and stub. Not mended yet: the y route must shrink and the switches must share diffusion. The model takes the extracted Cpy, so it still agrees with the transistors, and the extracted 20 pF count at tt is 8 (7 on the schematic). The row stands in signoff/pending as layout_sampler.
