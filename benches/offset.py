@@ -4,44 +4,80 @@ import sys
 
 from samples import SampleError, path_from, report
 
+STEPS = 7                # 32 mV halved down to 1 mV
+CYCLES = (1, 2, 3)       # read in every step
+BRACKET_MV = 1.05        # the last step, with room for the input's microvolts
+INPUT_TOLERANCE_MV = 0.1
+
 
 def parse(lines):
-    decisions = []
+    """Steps of the search as (index, tried volts, [(cycle, difference volts, high)])."""
+    steps = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] != "decision" or len(fields) != 5:
+            if fields[0] != "step" or len(fields) != 7:
                 raise ValueError
-            cycle = int(fields[1])
-            difference, d_volts, avdd = (float(value) for value in fields[2:])
+            index, cycle = int(fields[1]), int(fields[3])
+            tried, difference, d_volts, avdd = (float(fields[position]) for position in (2, 4, 5, 6))
+            if avdd <= 0 or not -0.1 * avdd < d_volts < 1.1 * avdd:
+                raise ValueError
         except ValueError:
             raise SampleError(f"line {number}: cannot read '{line.strip()}'") from None
-        decisions.append((cycle, difference, d_volts > avdd / 2))
-    if len(decisions) < 2:
-        raise SampleError("too few decisions")
-    cycles = [cycle for cycle, _, _ in decisions]
-    if cycles != sorted(cycles) or len(set(cycles)) != len(cycles):
-        raise SampleError("decisions are not in cycle order")
-    return decisions
+        if not steps or steps[-1][0] != index:
+            if index != len(steps) + 1:
+                raise SampleError(f"line {number}: step {index} follows step {len(steps)}")
+            steps.append((index, tried, []))
+        if tried != steps[-1][1]:
+            raise SampleError(f"line {number}: step {index} tries two inputs")
+        steps[-1][2].append((cycle, difference, d_volts > avdd / 2))
+    for index, _, reads in steps:
+        if tuple(cycle for cycle, _, _ in reads) != CYCLES:
+            raise SampleError(f"step {index} reads cycles {[cycle for cycle, _, _ in reads]}, not {list(CYCLES)}")
+    if len(steps) < STEPS:
+        raise SampleError(f"{len(steps)} steps, fewer than the {STEPS} that close the search")
+    return steps
 
 
-def offset_mv(decisions):
-    """Input-referred offset from a rising ramp: midway between the last input that
-    decided low and the first that decided high, in mV."""
-    changes = [index for index in range(1, len(decisions))
-               if decisions[index][2] != decisions[index - 1][2]]
-    if decisions[0][2]:
-        raise SampleError("the ramp starts above the trip point")
-    if not decisions[-1][2]:
-        raise SampleError("the ramp ends below the trip point")
-    if len(changes) != 1:
-        raise SampleError(f"the decision changes {len(changes)} times on a monotonic ramp")
-    first_high = changes[0]
-    low, high = decisions[first_high - 1][1], decisions[first_high][1]
-    if high <= low:
-        raise SampleError("the ramp does not rise")
+def classify(index, tried, reads):
+    """The step's input and its outcome: low, high, or trip where the decision alternates."""
+    differences = [difference for _, difference, _ in reads]
+    if max(abs(difference - tried) for difference in differences) > INPUT_TOLERANCE_MV * 1e-3:
+        raise SampleError(f"step {index}: the input is {1e3 * differences[0]:.3f} mV, not the "
+                          f"{1e3 * tried:.3f} mV tried")
+    decisions = [high for _, _, high in reads]
+    if all(decisions):
+        outcome = "high"
+    elif not any(decisions):
+        outcome = "low"
+    elif all(decisions[position] != decisions[position - 1] for position in range(1, len(decisions))):
+        outcome = "trip"
+    else:
+        raise SampleError(f"step {index}: the cycles disagree "
+                          f"({' '.join('high' if high else 'low' for high in decisions)})")
+    return sum(differences) / len(differences), outcome
+
+
+def offset_mv(steps):
+    """Input-referred offset, midway between the highest input decided low and the lowest
+    decided high, in mV. A step that alternates counts as both."""
+    outcomes = [classify(*step) for step in steps]
+    lows = [volts for volts, outcome in outcomes if outcome != "high"]
+    highs = [volts for volts, outcome in outcomes if outcome != "low"]
+    if not lows:
+        raise SampleError("every step decided high: the trip lies below the searched range")
+    if not highs:
+        raise SampleError("every step decided low: the trip lies above the searched range")
+    low, high = max(lows), min(highs)
+    trips = sum(outcome == "trip" for _, outcome in outcomes)
+    if low > high or low == high and trips != 1:
+        raise SampleError(f"the decisions are not monotonic: low at {1e3 * low:.3f} mV, "
+                          f"high at {1e3 * high:.3f} mV")
+    if high - low > BRACKET_MV * 1e-3:
+        raise SampleError(f"the search did not close: the trip lies between {1e3 * low:.3f} "
+                          f"and {1e3 * high:.3f} mV")
     return 1e3 * (low + high) / 2
 
 

@@ -19,7 +19,10 @@ vsel1 sel1_src 0 pwl(0 0 69.01u 0 69.015u {vdd})
 rsel0 sel0_src sel0 10k
 rsel1 sel1_src sel1 10k
 
-.csparam windows = 4
+* table_windows = 1 cuts the deck to its 10 pF window, the reference window that CI's
+* run time is scaled by (make reference).
+.param table_windows = 4
+.csparam windows = {table_windows}
 .csparam tmax = 10n
 .include window_samples.inc
 .end

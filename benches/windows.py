@@ -8,17 +8,19 @@ from samples import SampleError, path_from, report
 PANELS_PF = {
     "table": [10, 20, 30, 50],
     "pair": [15, 21],
-    "power": [20],
 }
 TOUCH_THRESHOLD = 10
 TOUCHED_PANELS_PF = {10}
+DECISIONS = 32
 
 
 def parse(lines):
     high = None
+    shifted = None
     windows = {}
     margins = []
     powers = {}
+    decisions = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
@@ -27,6 +29,13 @@ def parse(lines):
             kind = fields[0]
             if kind == "high" and len(fields) == 2:
                 high = float(fields[1])
+            elif kind == "shifted" and len(fields) == 2:
+                shifted = float(fields[1])
+            elif kind == "decision" and len(fields) == 4:
+                key = (int(fields[1]), int(fields[2]))
+                if key in decisions:
+                    raise SampleError(f"line {number}: decision of window {key[0]} cycle {key[1]} given twice")
+                decisions[key] = float(fields[3])
             elif kind == "window" and len(fields) == 10:
                 index = int(fields[1])
                 if index in windows:
@@ -42,11 +51,16 @@ def parse(lines):
             raise SampleError(f"line {number}: cannot read '{line.strip()}'") from None
     if high is None or high <= 0:
         raise SampleError("no logic-high level")
+    if shifted is None or shifted <= 0:
+        raise SampleError("no down-shifted logic level")
     if not windows:
         raise SampleError("no window")
     if sorted(windows) != list(range(len(windows))):
         raise SampleError(f"windows {sorted(windows)} are not 0 to {len(windows) - 1}")
-    return high, [windows[index] for index in range(len(windows))], margins, powers
+    sampled = {}
+    for (window, cycle), volts in decisions.items():
+        sampled.setdefault(window, {})[cycle] = logic(volts, shifted)
+    return high, [windows[index] for index in range(len(windows))], margins, powers, sampled
 
 
 def logic(volts, high):
@@ -63,6 +77,20 @@ def decode(window, high):
     return count, bits[6], bits[7]
 
 
+def check_count(window, count, sampled):
+    """A registered count against the down-shifted decisions of its own window.
+
+    ready stays high once set, so a window that never registered would leave the last
+    window's count in place; the sum of its own 32 sampled decisions tells them apart.
+    """
+    cycles = sampled.get(window, {})
+    if sorted(cycles) != list(range(1, DECISIONS + 1)):
+        raise SampleError(f"window {window} has decisions of {len(cycles)} cycles, not cycles 1 to {DECISIONS}")
+    implied = sum(cycles.values())
+    if implied != count:
+        raise SampleError(f"window {window} counted {count}, but its down-shifted decisions sum to {implied}")
+
+
 def least_margin_mv(margins, window_count):
     seen = {index for index, _, _ in margins}
     if seen != set(range(window_count)):
@@ -70,9 +98,12 @@ def least_margin_mv(margins, window_count):
     return min(abs(difference) for _, _, difference in margins) * 1e3
 
 
-def figures(mode, high, windows, margins, powers):
+def figures(mode, high, windows, margins, powers, sampled):
     decoded = [decode(window, high) for window in windows]
     counts = [count for count, _, _ in decoded]
+    for index, (count, _, ready) in enumerate(decoded):
+        if ready:
+            check_count(index, count, sampled)
     result = {}
 
     if mode in PANELS_PF:
@@ -99,13 +130,6 @@ def figures(mode, high, windows, margins, powers):
             raise SampleError("ripple needs a clean window and at least one rippled window")
         result["count_clean"] = counts[0]
         result["count_shift"] = max(abs(count - counts[0]) for count in counts[1:])
-    elif mode == "power":
-        missing = {"avdd", "dvdd"} - set(powers)
-        if missing:
-            raise SampleError(f"no power of {', '.join(sorted(missing))}")
-        result["avdd_uw"] = powers["avdd"] * 1e6
-        result["dvdd_uw"] = powers["dvdd"] * 1e6
-        result["total_uw"] = result["avdd_uw"] + result["dvdd_uw"]
     elif mode not in PANELS_PF:
         raise SampleError(f"unknown bench {mode}")
 
@@ -117,7 +141,7 @@ def figures(mode, high, windows, margins, powers):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        sys.exit("usage: windows.py table|pair|ripple|power [SAMPLES]")
+        sys.exit("usage: windows.py table|pair|ripple [SAMPLES]")
     mode = argv[1]
     report("windows.py", path_from(argv, 2, "samples.txt"), lambda samples: figures(mode, *parse(samples)))
 

@@ -30,8 +30,9 @@ outside CI.
   the phase generator and the down-shifters inside the channel.
 
 Cs itself is not held at the crossings, because it follows the MIM corner. The bars are those
-that the schematic configuration holds at its slow and fast corners. The offset bench steps its
-ramp by 1 mV a cycle, so its figure is the middle of the 1 mV step in which the decision turns.
+that the schematic configuration holds at its slow and fast corners. The offset bench searches
+for the trip by successive approximation down to 1 mV, so its figure is the middle of the last
+1 mV bracket, or the input at which the decision alternates.
 Residuals near 1 uV (3.3e-5 % of 3.0 V) lie at ngspice's voltage tolerance (vntol)."""
 
 

@@ -8,63 +8,119 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import offset  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "offset.py")
-AVDD = 3.3
+AVDD = 3.29999
+LOW = 1.59204e-09
 
 
-def ramp(trip_mv, start_mv=-40.0, step_mv=1.0, cycles=80):
-    """Decision lines of an ideal comparator whose input rises by step_mv each cycle."""
+def search(trip_mv, band_mv=0.0, first_step_mv=32.0, steps=7):
+    """Lines of the offset deck's search on an ideal comparator whose trip moves by
+    band_mv with its last decision. Each step starts from a high latch, and its cycle 0 is
+    not printed."""
     lines = []
-    for cycle in range(cycles):
-        difference = (start_mv + step_mv * cycle) * 1e-3
-        decided_high = difference * 1e3 > trip_mv
-        lines.append(f"decision {cycle + 5} {difference:.6f} {AVDD if decided_high else 0.0} {AVDD}")
+    tried, step = 0.0, first_step_mv * 1e-3
+    for index in range(1, steps + 1):
+        difference = tried + 1e-6
+        high = True
+        for cycle in range(4):
+            trip = trip_mv + (band_mv if high else -band_mv) / 2
+            high = difference * 1e3 > trip
+            if cycle:
+                lines.append(f"step {index} {tried:.6G} {cycle} {difference:.6G} "
+                             f"{AVDD if high else LOW:.6G} {AVDD:.6G}")
+        tried += -step if high else step
+        step /= 2
     return lines
+
+
+def reversed_steps(lines):
+    """The same steps numbered last to first, so that the highest low comes first."""
+    steps = [lines[start:start + 3] for start in range(0, len(lines), 3)]
+    return [" ".join(["step", str(index)] + line.split()[2:])
+            for index, step in enumerate(reversed(steps), 1) for line in step]
+
+
+def flipped(line):
+    fields = line.split()
+    fields[5] = f"{LOW:.6G}" if float(fields[5]) > AVDD / 2 else f"{AVDD:.6G}"
+    return " ".join(fields)
 
 
 class OffsetTest(unittest.TestCase):
     def test_positive_offset(self):
-        self.assertAlmostEqual(offset.offset_mv(offset.parse(ramp(7.3))), 7.5, delta=0.01)
+        self.assertAlmostEqual(offset.offset_mv(offset.parse(search(7.3))), 7.5, delta=0.01)
 
     def test_negative_offset(self):
-        self.assertAlmostEqual(offset.offset_mv(offset.parse(ramp(-12.6))), -12.5, delta=0.01)
+        self.assertAlmostEqual(offset.offset_mv(offset.parse(search(-12.6))), -12.5, delta=0.01)
 
-    def test_resolution_follows_the_step(self):
-        self.assertAlmostEqual(offset.offset_mv(offset.parse(ramp(3.1, step_mv=0.5, cycles=160))), 3.25, delta=0.01)
+    def test_either_order_of_steps(self):
+        for trip in (7.3, -12.6):
+            forward = offset.offset_mv(offset.parse(search(trip)))
+            self.assertEqual(offset.offset_mv(offset.parse(reversed_steps(search(trip)))), forward)
+
+    def test_alternating_step_is_the_trip(self):
+        steps = offset.parse(search(7.0, band_mv=0.1))
+        self.assertEqual([high for _, _, high in steps[6][2]], [True, False, True])
+        self.assertAlmostEqual(offset.offset_mv(steps), 7.0, delta=0.01)
 
 
-class BadInputTest(unittest.TestCase):
-    def test_no_trip_in_range(self):
-        with self.assertRaises(offset.SampleError):
-            offset.offset_mv(offset.parse(ramp(60)))
-        with self.assertRaises(offset.SampleError):
-            offset.offset_mv(offset.parse(ramp(-60)))
-
-    def test_chattering_decision(self):
-        lines = ramp(0)
-        lines[60] = lines[60].replace(f" {AVDD} {AVDD}", f" 0.0 {AVDD}")
-        with self.assertRaises(offset.SampleError):
+class BadSearchTest(unittest.TestCase):
+    def assertFails(self, lines, reason):
+        with self.assertRaisesRegex(offset.SampleError, reason):
             offset.offset_mv(offset.parse(lines))
 
-    def test_garbled_line(self):
-        with self.assertRaises(offset.SampleError):
-            offset.parse(ramp(0) + ["decision 99 0.1"])
+    def test_search_that_does_not_close(self):
+        self.assertFails(search(7.3, first_step_mv=64), "did not close")
 
-    def test_cycles_out_of_order(self):
-        lines = ramp(0)
-        lines[3], lines[4] = lines[4], lines[3]
-        with self.assertRaises(offset.SampleError):
-            offset.parse(lines)
+    def test_too_few_steps(self):
+        self.assertFails(search(7.3, steps=6), "6 steps")
 
-    def test_command_fails_on_missing_and_empty_files(self):
+    def test_cycles_disagree(self):
+        lines = search(7.3)
+        lines[5] = flipped(lines[5])
+        self.assertFails(lines, "step 2: the cycles disagree")
+
+    def test_not_monotonic(self):
+        lines = search(7.3)
+        lines[3:6] = [flipped(line) for line in lines[3:6]]
+        self.assertFails(lines, "not monotonic")
+
+    def test_trip_outside_the_range(self):
+        self.assertFails(search(70), "above the searched range")
+        self.assertFails(search(-70), "below the searched range")
+
+    def test_input_not_at_the_tried_value(self):
+        lines = search(7.3)
+        lines[3:6] = [line.replace(" 0.032001 ", " 0.000001 ") for line in lines[3:6]]
+        self.assertFails(lines, "not the 32.000 mV tried")
+
+    def test_missing_and_garbled_lines(self):
+        lines = search(7.3)
+        self.assertFails(lines[:4] + lines[5:], r"step 2 reads cycles \[1, 3\]")
+        self.assertFails(lines[:4] + [lines[4][:-8]] + lines[5:], "line 5: cannot read")
+        self.assertFails(lines[:4] + ["step 2 unmeasured in cycle 2"] + lines[5:], "line 5: cannot read")
+
+
+class CommandTest(unittest.TestCase):
+    def run_script(self, path):
+        return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+
+    def test_prints_the_offset(self):
         with tempfile.TemporaryDirectory() as folder:
-            missing = subprocess.run([sys.executable, SCRIPT, os.path.join(folder, "none.txt")],
-                                     capture_output=True, text=True)
-            self.assertNotEqual(missing.returncode, 0)
+            path = os.path.join(folder, "offset.txt")
+            with open(path, "w") as samples:
+                samples.write("\n" + "\n".join(search(-12.6)) + "\n")
+            result = self.run_script(path)
+            self.assertEqual(result.returncode, 0)
+            self.assertEqual(result.stdout, "offset_mv = -12.499\n")
+
+    def test_missing_and_empty_files(self):
+        with tempfile.TemporaryDirectory() as folder:
             empty = os.path.join(folder, "offset.txt")
             open(empty, "w").close()
-            result = subprocess.run([sys.executable, SCRIPT, empty], capture_output=True, text=True)
-            self.assertNotEqual(result.returncode, 0)
-            self.assertEqual(result.stdout, "")
+            for path in (os.path.join(folder, "none.txt"), empty):
+                result = self.run_script(path)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
 
 
 if __name__ == "__main__":

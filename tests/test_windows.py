@@ -16,10 +16,21 @@ def window_line(index, count, touch, ready=True, high=HIGH):
     return f"window {index} " + " ".join(f"{bit * high:.4f}" for bit in bits)
 
 
-def samples(counts, touches, margins=None, extra=()):
-    lines = [f"high {HIGH}"]
+SHIFTED = 1.08
+
+
+def decision_lines(index, ones, shifted=SHIFTED):
+    # ones high decisions spread over the window's 32 counted cycles
+    return [f"decision {index} {cycle} {shifted if (cycle * ones) % 32 < ones else 0.0:.4f}"
+            for cycle in range(1, 33)]
+
+
+def samples(counts, touches, margins=None, extra=(), decided=None):
+    lines = [f"high {HIGH}", f"shifted {SHIFTED}"]
     for index, (count, touch) in enumerate(zip(counts, touches)):
         lines.append(window_line(index, count, touch))
+    for index, ones in enumerate(counts if decided is None else decided):
+        lines.extend(decision_lines(index, ones))
     if margins is None:
         margins = [0.1] * len(counts)
     for index, margin in enumerate(margins):
@@ -55,7 +66,7 @@ class TableTest(unittest.TestCase):
 
     def test_unregistered_window_is_a_flag_error(self):
         lines = samples([11, 7, 3, 1], [1, 0, 0, 0])
-        lines[1] = window_line(0, 11, 1, ready=False)
+        lines[lines.index(window_line(0, 11, 1))] = window_line(0, 11, 1, ready=False)
         self.assertEqual(run("table", lines)["flag_errors"], 1)
 
     def test_margin_both_orders_and_signs(self):
@@ -75,11 +86,56 @@ class PairRippleTest(unittest.TestCase):
         self.assertEqual(run("ripple", samples([7, 9, 6], [0, 0, 0]))["count_shift"], 2)
         self.assertEqual(run("ripple", samples([7, 7, 7], [0, 0, 0]))["count_shift"], 0)
 
-    def test_power_sum(self):
-        lines = samples([7], [0], extra=["power avdd 3.1e-05", "power dvdd 2e-06"])
-        result = run("power", lines)
-        self.assertAlmostEqual(result["total_uw"], 33.0)
-        self.assertAlmostEqual(result["avdd_uw"], 31.0)
+
+class StaleCountTest(unittest.TestCase):
+    def test_decision_lines_hold_their_count(self):
+        for ones in (0, 1, 7, 11, 32):
+            sampled = windows.parse(samples([ones], [0]))[4]
+            self.assertEqual(sum(sampled[0].values()), ones)
+
+    def test_repeated_count_of_an_unregistered_window(self):
+        # Window 1 never registered, so the counter still shows window 0's 10.
+        with self.assertRaises(windows.SampleError):
+            run("pair", samples([10, 10], [1, 1], decided=[10, 7]))
+
+    def test_count_off_by_one_either_way(self):
+        with self.assertRaises(windows.SampleError):
+            run("pair", samples([10, 7], [1, 0], decided=[10, 8]))
+        with self.assertRaises(windows.SampleError):
+            run("pair", samples([10, 7], [1, 0], decided=[9, 7]))
+
+    def test_windows_swapped(self):
+        with self.assertRaises(windows.SampleError):
+            run("pair", samples([10, 7], [1, 0], decided=[7, 10]))
+
+    def test_table_checks_every_registered_window(self):
+        with self.assertRaises(windows.SampleError):
+            run("table", samples([11, 7, 3, 1], [1, 0, 0, 0], decided=[11, 7, 3, 3]))
+
+    def test_missing_cycle(self):
+        lines = [line for line in samples([10, 7], [1, 0]) if not line.startswith("decision 1 32 ")]
+        with self.assertRaises(windows.SampleError):
+            run("pair", lines)
+
+    def test_no_edge_found(self):
+        lines = samples([10, 7], [1, 0], extra=["no falling edge of clkout in window 1 cycle 4"])
+        with self.assertRaises(windows.SampleError):
+            windows.parse(lines)
+
+    def test_mid_level_decision(self):
+        lines = samples([10, 7], [1, 0])
+        lines = [("decision 1 5 0.5000" if line.startswith("decision 1 5 ") else line) for line in lines]
+        with self.assertRaises(windows.SampleError):
+            windows.parse(lines)
+
+    def test_missing_shifted_level(self):
+        lines = [line for line in samples([10, 7], [1, 0]) if not line.startswith("shifted")]
+        with self.assertRaises(windows.SampleError):
+            windows.parse(lines)
+
+    def test_decision_given_twice(self):
+        with self.assertRaises(windows.SampleError):
+            windows.parse(samples([10, 7], [1, 0], extra=["decision 0 1 0.0"]))
 
 
 class BadInputTest(unittest.TestCase):
@@ -93,7 +149,7 @@ class BadInputTest(unittest.TestCase):
 
     def test_mid_level_output(self):
         lines = samples([11, 7, 3, 1], [1, 0, 0, 0])
-        lines[2] = "window 1 0.6 0 0 0 0 0 0 1.2"
+        lines[lines.index(window_line(1, 7, 0))] = "window 1 0.6 0 0 0 0 0 0 1.2"
         with self.assertRaises(windows.SampleError):
             run("table", lines)
 
@@ -106,13 +162,9 @@ class BadInputTest(unittest.TestCase):
         with self.assertRaises(windows.SampleError):
             run("pair", samples([10, 7], [1, 0], margins=[0.1]))
 
-    def test_missing_power(self):
-        with self.assertRaises(windows.SampleError):
-            run("power", samples([7], [0], extra=["power avdd 3e-05"]))
-
     def test_unregistered_pair_window(self):
         lines = samples([10, 7], [1, 0])
-        lines[2] = window_line(1, 7, 0, ready=False)
+        lines[lines.index(window_line(1, 7, 0))] = window_line(1, 7, 0, ready=False)
         with self.assertRaises(windows.SampleError):
             run("pair", lines)
 
