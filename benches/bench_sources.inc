@@ -20,9 +20,10 @@ cib ibias 0 1p
 
 * CLOCK AND WINDOW RESET
 * Three cycles settle before the first reset; rst is high for cycle 0 of each window.
+.param reset_period=33u
 vclk clk_src 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vrst rst_src 0 pulse(0 {vdd} 3u 5n 5n 995n 33u)
+vrst rst_src 0 pulse(0 {vdd} 3u 5n 5n 995n {reset_period})
 rrst rst_src rst 1k
 
 * CS CODE

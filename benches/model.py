@@ -13,6 +13,8 @@ from samples import SampleError
 
 CODES = range(8)
 UNIT_F = 0.25e-12
+# reference on e0 and on e1 in nominal Cs, and the shares read on each
+SHARE_RUNS = ((3.0, 8), (1.5, 7))
 SCANS_PF = [(10, 15, 20), (25, 30, 35), (40, 45, 50)]
 SWEEP_PF = [panel for scan in SCANS_PF for panel in scan]
 SWEEP_CODE = 2
@@ -128,17 +130,35 @@ def run_model(root, parameters):
 
 # FIGURES
 
+def code_field(text):
+    value = float(text)
+    if not value.is_integer() or value not in CODES:
+        raise ValueError
+    return int(value)
+
+
+def check_codes(run, seen, code):
+    """The codes that a run decoded from its pins against the code it was given."""
+    if not seen:
+        raise SampleError(f"{run} printed no code")
+    other = sorted(set(seen) - {code})
+    if other:
+        raise SampleError(f"{run} ran at code {other[0]}, not {code}")
+
+
 def parse_shares(lines):
     supply = None
+    codes = []
     shares = []
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
             continue
         try:
-            if fields[0] == "code" and len(fields) == 3:
-                supply = float(fields[2])
+            if fields[0] == "supply" and len(fields) == 2:
+                supply = float(fields[1])
             elif fields[0] == "share" and len(fields) == 6:
+                codes.append(code_field(fields[1]))
                 shares.append(tuple(float(value) for value in fields[2:]))
             else:
                 raise ValueError
@@ -146,7 +166,61 @@ def parse_shares(lines):
             raise SampleError(f"line {number}: cannot read '{line.strip()}'") from None
     if supply is None or supply <= 0:
         raise SampleError("no supply")
-    return supply, shares
+    return supply, codes, shares
+
+
+def share_fit(lines, code):
+    """Cs, Cpy and Cpx of one code from its share run, once the run is shown to be at that code."""
+    supply, codes, shares = parse_shares(lines)
+    check_codes(f"share run of code {code}", codes, code)
+    for ratio, count in SHARE_RUNS:
+        reference = ratio * UNIT_F * (1 + code)
+        found = sum(1 for cref, _, _, _ in shares if abs(cref / reference - 1) < 1e-6)
+        if found != count:
+            raise SampleError(f"code {code} has {found} shares at {reference * 1e12:.4g} pF, not {count}")
+    if len(shares) != sum(count for _, count in SHARE_RUNS):
+        raise SampleError(f"code {code} has shares at a reference it did not set")
+    return supply, sampler_fit.fit(supply, shares)
+
+
+def split_scan_codes(lines):
+    """The scan's 'code WINDOW CODE' lines apart from the window samples."""
+    codes = {}
+    samples = []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != "code":
+            samples.append(line)
+            continue
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            window, seen = int(fields[1]), code_field(fields[2])
+        except ValueError:
+            raise SampleError(f"cannot read '{line.strip()}'") from None
+        if window in codes:
+            raise SampleError(f"the code of window {window} is given twice")
+        codes[window] = seen
+    return codes, samples
+
+
+def scan_counts(lines, scan):
+    """Transistor counts of one scan's panels, each checked against its decisions and its code."""
+    codes, samples = split_scan_codes(lines)
+    high, runs, _, _, sampled = windows.parse(samples)
+    if len(runs) != len(scan):
+        raise SampleError(f"the scan of {scan} pF has {len(runs)} windows, not {len(scan)}")
+    counts = {}
+    for slot, (panel, window) in enumerate(zip(scan, runs)):
+        if slot not in codes:
+            raise SampleError(f"the {panel} pF window printed no code")
+        check_codes(f"the {panel} pF window", [codes[slot]], SWEEP_CODE)
+        count, _, ready = windows.decode(window, high)
+        if not ready:
+            raise SampleError(f"the {panel} pF window was not registered")
+        windows.check_count(slot, count, sampled)
+        counts[panel] = count
+    return counts
 
 
 def parse_counts(lines):
@@ -167,20 +241,6 @@ def parse_counts(lines):
     if missing:
         raise SampleError(f"the model printed no count for code {missing[0][0]} at {missing[0][1]} pF")
     return table
-
-
-def check_registered(panel, count, differences, offset_volts, doubt_volts=3e-3):
-    """The counter's count against the one that the window's 32 margin samples imply.
-
-    ready stays high once set, so a window that never registered would leave the last
-    window's count in place. Samples within doubt_volts of the trip may go either way.
-    """
-    if len(differences) != 32:
-        raise SampleError(f"the {panel} pF window has {len(differences)} margin samples, not 32")
-    implied = sum(difference > offset_volts for difference in differences)
-    doubtful = sum(abs(difference - offset_volts) < doubt_volts for difference in differences)
-    if abs(implied - count) > doubtful:
-        raise SampleError(f"the {panel} pF window counted {count}, but its decisions imply {implied}")
 
 
 def count_error(model, transistors):
@@ -220,13 +280,18 @@ def write_tables(path, tables, transistors):
                           f"{tables['parasitic'][code, panel]},{tables['measured'][code, panel]},{measured}\n")
 
 
-def main():
-    root = os.getcwd()
+def command_bench(script):
+    """The project's root and the run folder, header and netlist that signoff gives."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
-        sys.exit("model.py: runs as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)")
+        sys.exit(f"{script}: runs as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)")
+    return os.getcwd(), folder, header, netlist
+
+
+def main():
+    root, folder, header, netlist = command_bench("model.py")
     workers = int(os.environ.get("MODEL_JOBS", "3"))
 
     try:
@@ -234,12 +299,17 @@ def main():
             raise SampleError(f"{MODEL} is not built")
         jobs = []
         for index, scan in enumerate(SCANS_PF):
-            panels = {f"cp{slot}": f"{panel}p" for slot, panel in enumerate(scan)}
+            parameters = {f"cp{slot}": f"{panel}p" for slot, panel in enumerate(scan)}
+            parameters["code"] = SWEEP_CODE
             jobs.append((f"scan{index}", os.path.join(folder, f"scan{index}"),
-                         build_deck("benches/model_scan.sp", header, netlist, root, panels), "samples.txt"))
+                         build_deck("benches/model_scan.sp", header, netlist, root, parameters), "samples.txt"))
         for code in CODES:
+            parameters = {"code": code}
+            for electrode, (ratio, count) in enumerate(SHARE_RUNS):
+                parameters[f"ratio{electrode}"] = ratio
+                parameters[f"shares{electrode}"] = count
             jobs.append((f"share{code}", os.path.join(folder, f"share{code}"),
-                         build_deck("benches/model_share.sp", header, netlist, root, {"code": code}), "shares.txt"))
+                         build_deck("benches/model_share.sp", header, netlist, root, parameters), "shares.txt"))
         jobs.append(("offset", os.path.join(folder, "offset"),
                      build_deck("benches/offset.sp", header, netlist, root, {}), "offset.txt"))
         results = run_all(jobs, workers)
@@ -247,21 +317,11 @@ def main():
         offset_volts = offset.offset_mv(offset.parse(results["offset"])) / 1e3
         transistors = {}
         for index, scan in enumerate(SCANS_PF):
-            high, runs, margins, _ = windows.parse(results[f"scan{index}"])
-            if len(runs) != len(scan):
-                raise SampleError(f"scan {index} has {len(runs)} windows, not {len(scan)}")
-            for slot, (panel, window) in enumerate(zip(scan, runs)):
-                count, _, ready = windows.decode(window, high)
-                if not ready:
-                    raise SampleError(f"the {panel} pF window was not registered")
-                check_registered(panel, count, [difference for index, _, difference in margins
-                                                if index == slot], offset_volts)
-                transistors[panel] = count
+            transistors.update(scan_counts(results[f"scan{index}"], scan))
         fits = {}
         supply = None
         for code in CODES:
-            supply, shares = parse_shares(results[f"share{code}"])
-            fits[code] = sampler_fit.fit(supply, shares)
+            supply, fits[code] = share_fit(results[f"share{code}"], code)
 
         sets = parameter_sets(fits, offset_volts, supply)
         tables = {name: run_model(root, parameters) for name, parameters in sets.items()}

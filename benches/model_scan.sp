@@ -22,5 +22,25 @@ rsel1 sel1_src sel1 10k
 
 .csparam windows = 3
 .csparam tmax = 10n
+
+* CODE THAT THE SAMPLER SEES
+* The code pins are saved ahead of the window run, then decoded against half of AVDD
+* halfway through each window.
+.control
+save v(code0) v(code1) v(code2) v(avdd)
+.endc
 .include window_samples.inc
+.control
+let window = 0
+while window < windows
+  let at = 3u + 33u*window + 16.3u
+  meas tran pin0 find v(code0) at=$&at
+  meas tran pin1 find v(code1) at=$&at
+  meas tran pin2 find v(code2) at=$&at
+  meas tran rail find v(avdd) at=$&at
+  let seen = (pin0 gt rail/2) + 2*(pin1 gt rail/2) + 4*(pin2 gt rail/2)
+  echo "code $&window $&seen" >> samples.txt
+  let window = window + 1
+end
+.endc
 .end

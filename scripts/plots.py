@@ -3,7 +3,7 @@
 
 usage: plots.py MODEL_RUN OFFSET_RUN OUT_FOLDER
 
-MODEL_RUN is the --out folder of `signoff sim layout/core.toml model` runs, one a corner
+MODEL_RUN is the --out folder of `signoff sim signoff/core.toml model` runs, one a corner
 (build/signoff/model_tt, _slow, _fast given as build/signoff/model_*), and OFFSET_RUN the
 folder of a `signoff sim signoff/taycap.toml offset` run over mismatch samples.
 """

@@ -8,7 +8,11 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
 from samples import SampleError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(__file__))
+import ideal_modulator  # noqa: E402
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "model.py")
+AVDD = 3.3
 
 
 def flat_table(count_of):
@@ -17,6 +21,36 @@ def flat_table(count_of):
 
 def table_lines(table):
     return [f"count {code} {panel}.000 {count}" for (code, panel), count in table.items()]
+
+
+# SHARE RUNS OF AN IDEAL MODULATOR
+
+def modulate(cs, cpy, cpx, cref, cycles):
+    """Decision and Vx before and after each share, from x = 0."""
+    return ideal_modulator.shares(cs, cpy, cpx, cref, cycles, AVDD)
+
+
+def share_lines(code, cs, cpy, cpx, printed=None):
+    lines = [f"supply {AVDD}"]
+    for ratio, count in model.SHARE_RUNS:
+        cref = ratio * 0.25e-12 * (1 + code)
+        for decision, previous, present in modulate(cs, cpy, cpx, cref, count):
+            lines.append(f"share {code if printed is None else printed} {cref:.6e} "
+                         f"{AVDD if decision else 0.0} {previous:.7f} {present:.7f}")
+    return lines
+
+
+# SCAN RUNS
+
+def scan_lines(counts, codes):
+    lines = ["high 1.2", "shifted 1.08"]
+    for window, count in enumerate(counts):
+        bits = [(count >> bit) & 1 for bit in range(6)] + [0, 1]
+        lines.append(f"window {window} " + " ".join(f"{bit * 1.2:.3f}" for bit in bits))
+        lines += [f"decision {window} {cycle} {1.08 if cycle <= count else 0.0}" for cycle in range(1, 33)]
+        lines.append(f"margin {window} 1 0.01")
+    lines += [f"code {window} {code}" for window, code in enumerate(codes)]
+    return lines
 
 
 class CountErrorTest(unittest.TestCase):
@@ -39,37 +73,6 @@ class CountErrorTest(unittest.TestCase):
     def test_no_transistors(self):
         with self.assertRaises(SampleError):
             model.count_error(self.model, {})
-
-
-class RegisteredTest(unittest.TestCase):
-    def margins(self, ones):
-        return [0.2] * ones + [-0.2] * (32 - ones)
-
-    def test_count_matches_decisions(self):
-        model.check_registered(20, 7, self.margins(7), 0.0)
-
-    def test_stale_count(self):
-        with self.assertRaises(SampleError):
-            model.check_registered(45, 0, self.margins(2), 0.0)
-        with self.assertRaises(SampleError):
-            model.check_registered(45, 3, self.margins(1), 0.0)
-
-    def test_offset_moves_the_trip(self):
-        differences = self.margins(5)
-        differences[5] = -0.01
-        model.check_registered(20, 6, differences, -0.02)
-        with self.assertRaises(SampleError):
-            model.check_registered(20, 6, differences, 0.0)
-
-    def test_doubtful_sample(self):
-        differences = self.margins(4) + []
-        differences[4] = 0.001
-        model.check_registered(20, 4, differences, 0.0)
-        model.check_registered(20, 5, differences, 0.0)
-
-    def test_missing_samples(self):
-        with self.assertRaises(SampleError):
-            model.check_registered(20, 7, self.margins(7)[:31], 0.0)
 
 
 class SeparationTest(unittest.TestCase):
@@ -113,15 +116,87 @@ class ParseTest(unittest.TestCase):
             model.parse_counts(lines)
 
     def test_shares(self):
-        supply, shares = model.parse_shares(["", "code 2 3.3", "share 2 3e-12 0 0.1 0.4"])
+        supply, codes, shares = model.parse_shares(["", "supply 3.3", "share 5 3e-12 0 0.1 0.4"])
         self.assertEqual(supply, 3.3)
+        self.assertEqual(codes, [5])
         self.assertEqual(shares, [(3e-12, 0.0, 0.1, 0.4)])
 
     def test_garbled_share(self):
         with self.assertRaises(SampleError):
-            model.parse_shares(["code 2 3.3", "share 2 3e-12 0 0.1"])
+            model.parse_shares(["supply 3.3", "share 2 3e-12 0 0.1"])
         with self.assertRaises(SampleError):
             model.parse_shares(["share 2 3e-12 0 0.1 0.4"])
+
+
+class ShareFitTest(unittest.TestCase):
+    def test_known_parameters(self):
+        # Cs from -10 % to +10 %, Cpy as extracted and up to 120 fF
+        cases = [(0, 0.225e-12, 70e-15, 65e-15), (0, 0.275e-12, 40e-15, 90e-15),
+                 (2, 0.7546e-12, 80.9e-15, 67.6e-15), (2, 0.675e-12, 81e-15, 64e-15),
+                 (7, 1.8e-12, 120e-15, 60e-15), (7, 2.2e-12, 110e-15, 120e-15)]
+        for code, cs, cpy, cpx in cases:
+            with self.subTest(code=code, cs=cs):
+                supply, (fit_cs, fit_cpy, fit_cpx) = model.share_fit(share_lines(code, cs, cpy, cpx), code)
+                self.assertEqual(supply, AVDD)
+                self.assertAlmostEqual(fit_cs / cs, 1, delta=0.003)
+                self.assertAlmostEqual(fit_cpy, cpy, delta=1.5e-15)
+                self.assertAlmostEqual(fit_cpx, cpx, delta=2e-15)
+
+    def test_both_decisions_at_each_reference(self):
+        # Each reference must leave the fit at least three decisions of each value.
+        for code in model.CODES:
+            nominal = 0.25e-12 * (1 + code)
+            for scale in (0.9, 1.0, 1.1):
+                for cpy in (20e-15, 50e-15, 80e-15, 120e-15):
+                    for cpx in (40e-15, 70e-15, 120e-15):
+                        for ratio, count in model.SHARE_RUNS:
+                            shares = modulate(scale * nominal, cpy, cpx, ratio * nominal, count)
+                            ones = sum(decision for decision, _, _ in shares)
+                            self.assertGreaterEqual(min(ones, count - ones), 3, (code, scale, cpy, cpx, ratio))
+
+    def test_other_code_fails(self):
+        lines = share_lines(2, 0.75e-12, 80e-15, 65e-15, printed=3)
+        with self.assertRaises(SampleError):
+            model.share_fit(lines, 2)
+        lines = share_lines(2, 0.75e-12, 80e-15, 65e-15)
+        lines[5] = lines[5].replace("share 2 ", "share 6 ")
+        with self.assertRaises(SampleError):
+            model.share_fit(lines, 2)
+
+    def test_no_or_garbled_code_fails(self):
+        with self.assertRaises(SampleError):
+            model.share_fit([f"supply {AVDD}"], 2)
+        for printed in ("2.5", "two", "8", "-1", "nan"):
+            with self.subTest(printed=printed), self.assertRaises(SampleError):
+                model.share_fit(share_lines(2, 0.75e-12, 80e-15, 65e-15, printed=printed), 2)
+
+    def test_missing_or_foreign_share_fails(self):
+        lines = share_lines(2, 0.75e-12, 80e-15, 65e-15)
+        with self.assertRaises(SampleError):
+            model.share_fit(lines[:-1], 2)
+        with self.assertRaises(SampleError):
+            model.share_fit(lines + ["share 2 1.0e-12 0 0.1 0.4"], 2)
+
+
+class ScanTest(unittest.TestCase):
+    def test_counts_at_the_sweep_code(self):
+        # 13 is 001101: a reversed bit order would read 44
+        self.assertEqual(model.scan_counts(scan_lines([13, 11, 8], [2, 2, 2]), (10, 15, 20)),
+                         {10: 13, 15: 11, 20: 8})
+
+    def test_other_code_fails(self):
+        for codes in ([2, 3, 2], [0, 2, 2], [2, 2, 6]):
+            with self.subTest(codes=codes), self.assertRaises(SampleError):
+                model.scan_counts(scan_lines([13, 11, 8], codes), (10, 15, 20))
+
+    def test_no_or_garbled_code_fails(self):
+        with self.assertRaises(SampleError):
+            model.scan_counts(scan_lines([13, 11, 8], [2, 2]), (10, 15, 20))
+        for printed in ("2.5", "x", "9"):
+            with self.subTest(printed=printed), self.assertRaises(SampleError):
+                model.scan_counts(scan_lines([13, 11, 8], [2, printed, 2]), (10, 15, 20))
+        with self.assertRaises(SampleError):
+            model.scan_counts(scan_lines([13, 11, 8], [2, 2, 2]) + ["code 1 2"], (10, 15, 20))
 
 
 class ParameterTest(unittest.TestCase):

@@ -7,22 +7,17 @@ import unittest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import sampler_fit  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(__file__))
+import ideal_modulator  # noqa: E402
+
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "sampler_fit.py")
 AVDD = 3.3
 
 
 def modulate(cs, cpy, cxs, cref, cycles=14, avdd=AVDD):
     """Share lines of an ideal passive modulator with the given capacitances."""
-    cx = cref + cxs
-    total = cs + cpy + cx
-    previous = 0.0
-    lines = []
-    for _ in range(cycles):
-        decision = previous > avdd / 2
-        present = ((cs + cpy) * avdd - cs * decision * avdd + cx * previous) / total
-        lines.append(f"share {{code}} {cref} {avdd if decision else 0.0} {previous:.7f} {present:.7f}")
-        previous = present
-    return lines
+    return [f"share {{code}} {cref} {avdd if decision else 0.0} {previous:.7f} {present:.7f}"
+            for decision, previous, present in ideal_modulator.shares(cs, cpy, cxs, cref, cycles, avdd)]
 
 
 def samples(code, cs, cpy, cxs, residual=(1e-4, 2e-4, 1e-4, 3e-4), excursion=(0.05, -0.1)):
@@ -51,6 +46,15 @@ class FitTest(unittest.TestCase):
         self.assertAlmostEqual(result["cs_code7_pf"], 1.9, delta=0.005)
         self.assertAlmostEqual(result["cpy_code7_ff"], 25, delta=1.5)
         self.assertAlmostEqual(result["cs_error_code7_pct"], -5, delta=0.3)
+
+    def test_x_parasitic_at_two_codes(self):
+        # A factor of 2 on the x column, or Cpx traded for Cpy, must show here.
+        low = run(samples(0, 0.25e-12, 30e-15, 70e-15))
+        high = run(samples(7, 2e-12, 100e-15, 180e-15))
+        self.assertAlmostEqual(low["cxs_code0_ff"], 70, delta=2)
+        self.assertAlmostEqual(high["cxs_code7_ff"], 180, delta=2)
+        self.assertAlmostEqual(low["cpy_code0_ff"], 30, delta=1)
+        self.assertAlmostEqual(high["cpy_code7_ff"], 100, delta=1.5)
 
     def test_cpy_is_not_cs(self):
         # Moving charge from Cs to Cpy must show in both figures
