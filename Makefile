@@ -6,9 +6,9 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS = $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl flow logic lvs layout core table crossings model-runs offset-samples plots test test-scripts test-rtl signoff pending clean
+.PHONY: all setup rtl flow logic lvs gds layout layout-rules core table reference crossings model-runs offset-samples plots test test-scripts test-rtl signoff pending clean
 
-all: rtl lvs
+all: rtl lvs gds
 
 # TOOLS
 setup:
@@ -63,27 +63,38 @@ build/lvs/comparator.sp: spice/comparator.sp scripts/lvs_source.py
 	$(PYTHON) scripts/lvs_source.py $@ spice/comparator.sp
 
 # DRAWN CORE
-# The GDS and its pictures are built here and never committed. The core configuration
-# stays out of CI until the window cost fits the CPU budget (signoff/pending).
+# The GDS and its pictures are built here and never committed.
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS = build/layout/sampler.gds build/layout/comparator.gds
+gds: $(GDS)
 layout: build/layout/sampler.png build/layout/comparator.png
 
-build/layout/sampler.gds build/layout/comparator.gds &: layout/core.py layout/sampler_cell.py layout/comparator_cell.py
+$(GDS) &: layout/core.py layout/sampler_cell.py layout/comparator_cell.py
 	$(KLAYOUT) -r layout/core.py -rd folder=build/layout
 
 build/layout/%.png: build/layout/%.gds layout/render.py
 	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@
 
-core: layout lvs
+# The two rules that the kit's deck checks differently, measured on both drawn cells
+layout-rules: $(GDS)
 	for cell in sampler comparator; do \
 	    $(PYTHON_EXE) scripts/check_latchup.py build/layout/$$cell.gds $$cell && \
 	    $(PYTHON_EXE) scripts/check_wide_spacing.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
-	signoff run layout/core.toml
+
+core: rtl gds lvs layout-rules
+	signoff run signoff/core.toml
 
 # MAIN JOB: the channel at typical, printing its count table
 table: rtl
 	signoff sim signoff/taycap.toml table --corner tt
+
+# REFERENCE WINDOW
+# The table deck cut to its first window at tt. Run it with nothing else on the machine:
+# its time scales CI's budget. The count figures fail, as a table needs four windows.
+reference: rtl
+	-signoff sim signoff/taycap.toml table --corner tt --at table_windows=1 --out build/reference > build/reference.log 2>&1
+	$(PYTHON) scripts/run_times.py build/reference --reference 125 | grep -E '^\| \. \| table'
 
 # CROSSINGS OF THE SPECIFICATION'S RANGES
 # Run by hand, never in CI: about two hours of one core. Three ngspice runs at a time.
@@ -102,9 +113,9 @@ crossings: rtl
 # offset bench over its mismatch samples.
 MODEL_RUNS = build/signoff/model_*
 OFFSET_RUN = build/signoff/offset_samples
-model-runs: rtl lvs layout
+model-runs: rtl lvs gds
 	for corner in tt slow fast; do \
-	    signoff sim layout/core.toml model --corner $$corner --out build/signoff/model_$$corner & \
+	    signoff sim signoff/core.toml model --corner $$corner --out build/signoff/model_$$corner & \
 	done; wait
 
 offset-samples: rtl
@@ -117,7 +128,7 @@ plots:
 
 # TESTS
 # The project's own tests, then every signoff configuration in full.
-test: rtl test-scripts test-rtl
+test: rtl lvs gds test-scripts test-rtl layout-rules
 	$(MAKE) signoff
 
 test-scripts:
@@ -130,8 +141,25 @@ test-rtl: build/rtl/window_counter.vvp
 	grep -q '^counter_smoke: pass' build/rtl/counter_smoke.log
 
 # SIGN-OFF
-signoff: rtl
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# The configurations run side by side. The schematic one may use every core, so that no
+# core idles once the shorter core configuration has ended; until then the two share the
+# cores. Each one's output is printed once both have ended.
+CORES := $(shell nproc)
+CORE_JOBS ?= $(shell expr \( $(CORES) + 2 \) / 3)
+TAYCAP_JOBS ?= $(CORES)
+
+signoff: rtl lvs gds
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); jobs=$(TAYCAP_JOBS); \
+	    if [ $$name = core ]; then jobs=$(CORE_JOBS); fi; \
+	    signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending
