@@ -13,6 +13,11 @@ and in Icarus; it made no transistor run. It found the model's recurrence, count
 and offset sign, the bench's independent tally, the reset test's starting states and the
 flow's constraint arithmetic holding.
 
+Rows V1 to V4 are faults found in the project when the drawn core and the power row were
+brought into CI. Rows P1 to P5 are the findings of the review of that change of plan
+(Design review of the architecture, section Review of the changes after the drawn core),
+each with the run or test that now covers it here.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 26 26
@@ -81,8 +86,7 @@ flow's constraint arithmetic holding.
        comparator, with the rows separation_15_21_extracted and
        comparator_offset_sigma_extracted of the locked core limits.
      - Rows ``separation_15_21_extracted`` and ``comparator_offset_sigma_extracted`` of
-       the core configuration. Not run yet: the core configuration waits for the window
-       cost (row S1) and stands in signoff/pending.
+       the core configuration, which CI runs whole beside the schematic one (row V1).
    * - S1
      - A window of the channel costs about 350 s of a core against the 60 s of the CPU
        budget, and CI took 108 of its 120 minutes on 8 cores, so nothing more fits and a
@@ -91,14 +95,15 @@ flow's constraint arithmetic holding.
      - Three attempts on the window cost: the trapezoidal rule at trtol 1, Gear order 2 at
        trtol 1, and the Cs bank as binary groups (doc/failures.md). None reaches 60 s;
        the power deck's run is cut to 5 minutes so that it no longer holds CI for 30.
-     - The README's run-time table and the clean-clone CI run it names. Still open:
-       ``window_cost`` and ``ci_time`` in signoff/pending.
+     - The README's run-time table and the clean-clone CI run it names. The 60 s gate was
+       replaced by a CI budget scaled by a reference window (row V4); ``ci_time`` stays
+       in signoff/pending while CI is over that budget.
    * - S2
      - The power row is never judged in CI, because its deck needs 52 minutes of a core.
      - serious
      - A two-run power bench (the channel window, then the replayed d, clk and rst into
-       the down-shifters and the standard-cell counter). Not built yet.
-     - Row ``power``. Still open in signoff/pending.
+       the down-shifters and the standard-cell counter).
+     - Row ``power`` in CI (benches/power.py).
    * - S3
      - The comparator's tail was one device with m=2, so both copies of the bias diode
        drew one mismatch sample and the offset sigma read low.
@@ -110,9 +115,9 @@ flow's constraint arithmetic holding.
        limit on 8 cores before the layout checks.
      - serious
      - The core configuration joins CI only when window-runs times the measured window
-       cost is under 200 core-minutes.
-     - The README's run-time table. The gate is not met, so the core configuration is not
-       in CI (``window_cost`` in signoff/pending).
+       cost is under 200 core-minutes. Since replaced by the CI budget of row V4, under
+       which the core configuration runs in CI.
+     - The README's run-time table, from the clean-clone CI run.
    * - N2
      - A fault on model_agreement would rerun the model bench at all three corners.
      - serious
@@ -139,33 +144,106 @@ flow's constraint arithmetic holding.
      - In a two-run power bench, replayed down-shifted waveforms from ideal sources would
        leave the down-shifters unloaded and the cells' input charge unsupplied.
      - minor
-     - The second run is to replay the AVDD-domain d, clk and rst into the down-shifters.
-     - Not built yet: row ``power`` in signoff/pending.
+     - The second run replays the AVDD-domain d, clk and rst through 1 kohm into the
+       down-shifters, which drive the standard-cell counter, and all DVDD current is taken
+       from that run.
+     - Row ``power``; tests/test_power.py.
    * - M1
      - The circuit fault that moves a model parameter (select switches as share switches,
        Cpy 54.8 fF) changes the schematic sampler only. The model bench runs on the drawn
        sampler in the core configuration, so the fault leaves every model figure unchanged.
      - serious
-     - Not mended. The fault stays on the schematic's ``sampler_cpy`` row; a fault that the
-       core configuration simulates waits with that configuration.
+     - Not mended. The fault stays on the schematic's ``sampler_cpy`` row. The core
+       configuration now runs in CI, so a slip in the drawn sampler or comparator that
+       moves a model parameter can be planted there.
      - Row ``fault_model_core`` in signoff/pending.
    * - M2
      - The model bench runs about 18 window-runs a corner (three scans and eight share runs
        of the whole front end at two references), 55 over three corners against the 27 of
        the CPU budget.
      - minor
-     - Not mended. Shorter share runs (one settling cycle, seven shares a reference) would
-       halve them.
-     - Row ``model_bench_cost`` in signoff/pending.
+     - Both references of a code share one run of 21.35 us with one settling, sized from
+       the z-domain recursion so that each reference gives decisions of both values.
+     - The model bench's run times in the README's run-time table (clean-clone CI run);
+       tests/test_sampler_fit.py holds the fit at the new references.
    * - M3
      - ready stays high once set, so a later window that never registered would leave the
        previous count in place and pass, for example a lost 45 pF window after a 40 pF one
        that also counts 0.
      - minor
-     - benches/model.py checks each count against the decisions that its 32 margin samples
-       imply, allowing samples within 3 mV of the trip. windows.py does not yet.
-     - tests/test_model_bench.py (RegisteredTest); the check passed on the three model
-       runs of 2026-12-24. Row ``stale_count_check`` in signoff/pending.
+     - Every window deck reads the down-shifted decision where the counter samples it, and
+       benches/windows.py holds each registered count to the sum of its own window's 32
+       decisions. The model bench's scans use the same check.
+     - tests/test_windows.py (StaleCountTest) and every window bench in CI (table, pair,
+       ripple, power and the model's scans).
+
+   * - V1
+     - The core configuration and the power row were never judged in CI, and the extracted
+       separation and offset rows had never been run.
+     - serious
+     - signoff/core.toml runs in CI beside signoff/taycap.toml, after the build makes the
+       GDS and the LVS sources from the clone; the power row has its two-run bench.
+     - Every row of signoff/core.toml and the row ``power`` in the clean-clone CI run.
+   * - V2
+     - The model bench's scans ran whatever code the deck defaulted to, so a change of the
+       sweep code would compare the model at one code with the transistors at another.
+     - serious
+     - The bench passes the code to every scan and share run, each run prints the code
+       that its pins carried, and the bench fails on any other.
+     - tests/test_model_bench.py (runs printed at another code fail).
+   * - V3
+     - The fitted x capacitance (the model's Cpx) had no known-answer test, so a factor of
+       2 on that column passed every test.
+     - minor
+     - A known-answer test at codes 0 and 7.
+     - tests/test_sampler_fit.py (test_x_parasitic_at_two_codes).
+   * - V4
+     - The run-time gate rested on seconds measured with other work on the machine, and
+       no reference tied a time to its machine.
+     - serious
+     - The reference window (the table deck cut to one window at tt, run alone, ``make
+       reference``) scales the CI budget. CI prints the ngspice time of every bench from
+       its run folders (scripts/run_times.py).
+     - The README's run-time table; tests/test_run_times.py.
+   * - P1
+     - CI with both configurations would take about 300 to 330 core-minutes, near the
+       120-minute limit on a machine 2.4 times slower.
+     - serious
+     - Rippled windows by the phases they must cover (three at 10 kHz, one at 100 kHz),
+       share runs sized from the fit, the offset found by a successive-approximation
+       search, and both configurations side by side.
+     - The README's run-time table, from the clean-clone CI run; ``ci_time`` in
+       signoff/pending while over budget.
+   * - P2
+     - Share runs of a few cycles give decisions of one value only, so the fit fails.
+     - serious
+     - Both references of a code in one deck, with shares counted from the z-domain
+       recursion at the corners' extremes of Cs and Cpy.
+     - The model bench at every corner in CI; tests/test_model_bench.py.
+   * - P3
+     - Checking a count against its margins with a 3 mV allowance fails about one
+       mismatch sample in five.
+     - serious
+     - Counts are checked against the down-shifted decisions (row M3).
+     - tests/test_windows.py and the pair rows under mismatch in CI.
+   * - P4
+     - The replay run keeps the standard-cell counter, whose measured window took 52
+       core-minutes, so 10 minutes of a core was unproven.
+     - serious
+     - The replay was timed on its own at tt before the bench was built: 347 to 484 s
+       over six runs, with other work on the machine, so the bench needs about 4.5
+       reference windows (9.3 minutes of a core on the reference machine). It stalls at
+       other step limits (``power_replay_stall`` in signoff/pending).
+     - Row ``power`` in CI, with the bench's minutes in the README.
+   * - P5
+     - The extracted Cs rows at codes 4 and 5 read +1.10 and +1.06 % in the model's fit,
+       so the core configuration would turn CI red.
+     - serious
+     - The extracted sampler bench ran at all eight codes before the configuration joined
+       CI. Codes 4 and 5 (+1.08 and +1.04 %) and Cpy (81.1 fF) miss and stand in
+       signoff/pending until the layout is repaired.
+     - Rows ``sampler_cs_code0_extracted`` to ``sampler_cs_code7_extracted`` and
+       ``sampler_cpy_extracted`` in CI.
 
 Changes after review
 --------------------

@@ -15,7 +15,7 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit d6fdaeb with an empty HOME, on 2026-12-24 (`signoff run` whole, verdict SIGNOFF OPEN with only the power row open, faults 3 of 3 caught, 4103 s on 8 cores). **By hand** names its command.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 78eede6 with an empty HOME and a copy of the shared folder beside it, on 2026-12-25: 168 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (29 of 29 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 10 of 13 rows met, the three misses on the pending list, the layout fault caught), in 2628 s on 8 cores. The same run of b8bb56c, which differs in the sharing of cores and the model bench's time limit, gave the same value for every row. **By hand** names its command.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -27,18 +27,23 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in 15 samples, 3 in one | CI, pair |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
-| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.40 / 4.37 / 4.64 mV | CI, offset |
+| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.41 / 4.38 / 4.58 mV | CI, offset |
+| Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.21 / 3.31 / 3.11 mV | CI, core offset |
+| Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 3 / 3 / 3 | CI, core pair |
 | Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 239 / 213 / 260 uV rms | CI, noise |
-| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.3 uW (39.4 AVDD with bias, 0.96 DVDD) with the earlier 109-cell counter; not measured in CI, where the deck stops at its 5-minute limit (signoff/pending) | by hand, power deck at tt |
+| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 39.74 uW (39.02 AVDD with bias, 0.711 DVDD); the replay run is fragile (Power, below) | CI, power |
 | Cs error at codes 0 to 7, tt | ±1 % | −0.38, −0.31, −0.18, −0.12, −0.08, −0.05, −0.02, +0.01 % | CI, sampler |
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
+| Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.12, +0.51, +0.53, +0.63, **+1.08**, **+1.04**, +0.97, +0.97 % (codes 4 and 5 missed, on the pending list) | CI, core sampler |
+| Cpy at code 2, tt, extracted sampler | ≤ 45 fF | **81.1 fF** (missed, on the pending list) | CI, core sampler |
 | y above AVDD / lowest top plate, fast, codes 0, 2, 7 | ≤ 300 mV / ≥ −300 mV | 145 mV / −166 mV | CI, sampler |
 | Largest residual at the end of a phase, slow, codes 0, 2, 7 | ≤ 0.1 % | 4.3e-6 % | CI, sampler |
 | Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | CI, logic |
 | Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | CI, flow |
 | Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | CI, flow |
-| Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | by hand, `signoff sim layout/core.toml model`, 2026-12-24 |
-| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | by hand, as above |
+| Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | CI, core model |
+| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | CI, core model |
+| Drawn cells: DRC, LVS, area | 0 errors, match | no violation and a match for both; sampler 10,220 um2, comparator 968.8 um2 | CI, core |
 | Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
@@ -62,11 +67,12 @@ make test
 | build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
 | flow/ | the counter's run through the kit's stock OpenROAD flow (run.sh, its config.mk and constraints) and its per-corner timing script; all output goes to build/flow |
-| benches/ | ngspice decks (table, pair, ripple, power, offset, sampler) and the scripts that turn their samples into figures |
-| signoff/ | the locked limits (copies), the schematic configuration and the pending list |
-| layout/ | the drawing of the sampler and comparator (core.py), the core configuration (core.toml, run by `make core`, not in CI) and the PNG renderer |
+| benches/ | ngspice decks (table, pair, ripple, the power window and replay, offset, sampler) and the scripts that turn their samples into figures |
+| signoff/ | the locked limits (copies), the schematic configuration (taycap.toml), the drawn core's configuration (core.toml) and the pending list |
+| build/layout/ | made by `make gds`: the GDS of the sampler and comparator, never committed |
+| layout/ | the drawing of the sampler and comparator (core.py) and the PNG renderer |
 | crossings/ | the configuration of the crossings of the specification's ranges (crossings.toml, run by `make crossings`, not in CI) and drive_check.sh, the device check that chose the temperatures of the sf and fs crossings |
-| scripts/ | the counter's synthesis and its SPICE netlister, the flow's figures, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), and crossings_doc.py, which writes doc/crossings.md from the crossings' run |
+| scripts/ | the counter's synthesis and its SPICE netlister, the flow's figures, two layout rule checks (LU.b latch-up distance, wide-line metal spacing), crossings_doc.py, which writes doc/crossings.md from the crossings' run, and run_times.py, which sums the ngspice time of a signoff run by bench |
 | tests/ | tests of the figure scripts, a counter smoke test, planted faults |
 | model/ | the real-number model of the channel, its readout with the counter, and the count-table top |
 | doc/ | the datasheet, its plots and count tables, design review, design failures and the crossings' results (crossings.md) |
@@ -91,13 +97,51 @@ make test
 
 ## Verification
 
-The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit; the power bench runs it as kit standard cells from the flow's own synthesis (ORFS `make synth`, which `make rtl` runs), so it simulates the netlist that the flow places and routes.
+The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit. The power bench's replay run uses kit standard cells from the flow's own synthesis (ORFS `make synth`, which `make rtl` runs), so it simulates the netlist that the flow places and routes.
 
-All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit (2 ns in the power bench). At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
+All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit (5 ns in the power bench's replay). At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
 
 ### Stability and start-up
 
 The channel has no feedback amplifier and no self-biased block: the comparator's tail and the phase generator's ramp current are mirrored from the 2 uA that the bench sinks into ibias, so there is no loop whose stability or start-up needs a run of its own.
+
+### Power
+
+The power bench (benches/power.py, a command bench) measures one 20 pF window at code 2 in two runs on one core:
+
+- The window run (benches/power_window.sp) is the whole channel with the counter in Icarus, as in the table deck. It gives the AVDD power from 3 to 36 us, which includes the 2 uA bias but not the threshold divider, and it records d, clk and rst at the down-shifters' inputs.
+- The replay run (benches/power_replay.sp) holds only the three down-shifters and the 98-cell counter on DVDD. The recorded levels drive them as PWL sources through 1 kohm each, so all DVDD current comes from this run, over the same interval.
+
+Every PWL corner is a breakpoint, so the recorded waveforms are thinned to the corners that keep them within 10 mV, about 900 for the window. The script checks the Icarus count against the window's own down-shifted decisions, as the function benches do, and then checks that the standard-cell counter reads the same count, touch flag and ready at the window's read-out (36.8 us), which shows that the replay really drove the counter. It fails, and prints no total, when a run fails or stalls, a measure is missing or the counts differ.
+
+| Run | Supply | Power at tt | ngspice time |
+|---|---|---|---|
+| window | AVDD with bias | 39.02 uW | 106 s |
+| replay | DVDD | 0.711 uW | 380 s |
+| both | | 39.74 uW | 486 s |
+
+The figures come from `signoff sim signoff/taycap.toml power --corner tt -j 1` on 2026-12-25, with a count of 7 from both counters. The times are those of a second such run beside `make reference`, whose window took 109 s, so the bench costs 4.47 reference windows, or 9.3 minutes of one core on the reference machine against the 10 that the architecture allows. Four runs gave the same figures, and the replay alone took 347 to 484 s in six runs as the load on this shared machine changed. The clean-clone CI runs of b8bb56c and 78eede6 gave the same figures, the bench taking 520 and 461 s there beside the other runs. The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
+
+The replay is the weak point. It stalled with "timestep too small" about 4 ns into a falling clk edge at every step limit we tried (10, 5 and 2 ns), and only the present setting (5 ns, 10 mV) has run through the whole window (doc/failures.md). A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
+
+### Comparator offset
+
+The offset bench (benches/offset.sp) runs the comparator with its down-shifter and finds each sample's trip point by a successive-approximation search in the deck's control block. Each step sets a DC input about AVDD/2, through 100 kohm onto 20 pF, runs 3.35 us from the operating point and reads the decision 300 ns after the rising edges of cycles 1, 2 and 3. The step size halves from 32 mV down to 1 mV, so seven steps reach 63 mV either side of AVDD/2 and close on a 1 mV bracket. benches/offset.py takes the offset as the middle of that bracket. It fails when the search does not close, when a step's cycles disagree, when a low decision lies above a high one, when the trip lies outside the range, or when a line is missing or garbled.
+
+Two effects of the comparator shape the search:
+
+- The trip moves by about 0.1 to 0.15 mV with the last decision, so an input inside that band is decided high and low in turn. Three cycles are read so that this alternation can be told from a decision that is still changing, and a step that alternates is taken as the trip itself.
+- Cycle 0 of a step is not read, because the operating point leaves the SR latch high, low or at its metastable midpoint (22 of 210 steps at fast).
+
+We compared the search with the earlier 90-cycle ramp (1 mV a cycle, run from the parent commit ba6552a) on the same 30 mismatch samples at each corner, with `signoff sim signoff/taycap.toml offset --corner CORNER -j 2`. The ramp ran at tt on 2026-12-24, and the other runs on 2026-12-25.
+
+| Corner | Ramp sigma | Search sigma | Largest difference of a sample | Samples with an alternating step |
+|---|---|---|---|---|
+| tt | 4.40 mV | 4.41 mV | 0.504 mV | 8 |
+| slow | 4.37 mV | 4.38 mV | 0.503 mV | 3 |
+| fast | 4.64 mV | 4.58 mV | 0.503 mV | 6 |
+
+The samples without an alternating step agreed within 0.004 mV. In the others the search takes the alternating input as the trip, while the ramp gives the middle of its own 1 mV step beside it, about 0.5 mV away. A sample at tt took 3.2 to 3.9 s of one core against 10.5 to 12.9 s for the ramp (two runs of each with `--samples 2 -j 1` on a shared machine), and the 30 samples took 55 s against 185 s on two cores, about 0.3 of the ramp's time.
 
 ### Layout rule checks
 
@@ -124,14 +168,21 @@ The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`m
 
 | Cell | DRC | LVS | Area | Wiring | Run |
 |---|---|---|---|---|---|
-| sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
-| comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | by hand, as above |
+| sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | DRC, LVS and area from CI; devices, ports and wiring by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
+| comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | as above |
 
-The sampler bench on the extracted sampler at tt and code 2 (`signoff sim layout/core.toml sampler --corner tt --at code=2`, 2026-12-24) gives Cs 0.754 pF (+0.53 %, met), Cpy 81.1 fF against the 45 fF budget (missed; 33.6 fF on the schematic in the CI run above), a y overshoot of 53 mV and a lowest top plate of -101 mV at tt. The layout therefore loads y with about 47 fF more than the schematic's estimate, and that stands in signoff/pending. The layout labels the inner nets that the benches probe (y, z and the unit top plates) with text, so that the flat extracted netlist keeps their names.
+The sampler bench on the extracted sampler at tt, all eight codes (`signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, before the configuration joined CI), gave these Cs errors and Cpy, and the CI runs of b8bb56c and 78eede6 gave the same. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (33.6 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Cs error | +0.12 % | +0.51 % | +0.53 % | +0.63 % | +1.08 % | +1.04 % | +0.97 % | +0.97 % |
+| Cpy | 35.9 fF | 56.9 fF | 81.1 fF | 94.5 fF | 108.5 fF | 112.4 fF | 116.0 fF | 112.2 fF |
+
+The layout labels the inner nets that the benches probe (y, z and the unit top plates) with text, so that the flat extracted netlist keeps their names.
 
 The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
 
-The core configuration, layout/core.toml, holds the locked core limits (signoff/core.limits.toml) and the project's rows on the extracted sampler. It lies outside signoff/ so that CI does not run it: its benches would cost far more than the CPU budget allows (Run time). `make core` runs the two layout rule checks on both cells and then `signoff run layout/core.toml`.
+The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler and the layout fault. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (Run time). `make core` runs the rule checks and the core configuration alone.
 
 ### Crossings
 
@@ -146,8 +197,9 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 | code_bus_reversed | the code bus reversed where the sampler instantiates the Cs bank; codes 0, 2 and 7 read the same, code 1 gives 1.25 pF | `sampler_cs_code1`, typical corner |
 | select_switch_oversized | the seven unit select switches instantiated as the share switch (tgate) in place of tgate_select; Cpy, one of the model's parameters, rises to 54.8 fF at code 2 (`signoff sim` sampler at tt, code 2, on a patched copy, 2026-12-24) | `sampler_cpy`, typical corner |
 | window_off_by_one | the counter's window constant 31 in place of 32, so the count leaves out cycle 32 | `logic_bench` |
+| output_via_missing (core configuration) | the comparator's output riser drawn without its lower Via2, so the output NMOS drain is left off d; the patch is to layout/comparator_cell.py, and the fault's build remakes the GDS | `lvs` of the comparator |
 
-The fault replaces the earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. The layout fault is not built yet. The Cpy fault changes the schematic sampler, while the model bench runs on the drawn one in the core configuration, outside CI, so no fault yet moves a figure of that model. Both stand in signoff/pending.
+The code-bus fault replaces an earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. On a patched copy the layout fault gave an LVS mismatch at d (21 nets in the layout against 20, one NMOS drain unmatched; `signoff run signoff/core.toml --only lvs`, 2026-12-25). The Cpy fault changes the schematic sampler, while the model bench runs on the drawn one in the core configuration, so no fault yet moves a figure of that model; that stands in signoff/pending as fault_model_core.
 
 ### Model and logic
 
@@ -155,12 +207,26 @@ The real-number model (model/channel_model.sv) computes Vx(n) from Gp1 to Gp3 wi
 
 The model bench (benches/model.py, a command bench of the core configuration) runs at one corner:
 
-- a share run of the whole front end for each code, with a known reference panel on e0 at 4 and 8 times the nominal Cs, from which Cs, Cpy and Cpx are fitted;
+- a share run of the whole front end for each code, with known reference panels of 3 and 1.5 times the nominal Cs on e0 and e1, from which Cs, Cpy and Cpx are fitted;
 - the offset deck on the extracted comparator with no mismatch;
-- three selector scans of the channel at code 2 over 10 to 50 pF in 5 pF steps, each count checked against the decisions that its margin samples imply;
+- three selector scans of the channel at code 2 over 10 to 50 pF in 5 pF steps, each count checked against the down-shifted decisions of its own window;
 - the model three times (ideal, with the extracted parasitics, and with each code's Cs error and the offset), written to count_tables.csv.
 
-It prints `max_count_error` and `least_separation` with the fitted parameters. Run by hand at tt, slow and fast on 2026-12-24 (`make model-runs`), the model matched the transistors at every Cp and corner (0 counts), and the best code separated every 5 pF step by 1, 2 and 2 counts. `make plots` turns those runs into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
+It prints `max_count_error` and `least_separation` with the fitted parameters. Every share and every scan window also prints the code that the sampler saw, decoded from the code pins against AVDD/2, and the bench fails when that is not the code it set.
+
+A share run starts from x = 0 at the window reset and reads eight shares on e0. A second reset then moves sel to e1, 10 ns after rst rises as in a window, and seven shares are read there. The deck sets the reset period to 10 us through `reset_period`, which bench_sources.inc keeps at 33 us for every other deck. A code thus costs 21.35 us with the three settling cycles, where the earlier runs at 4 and 8 times Cs took two runs of 18.5 us. With those references the first one-decision only came near the fifth and seventh share, so short runs left the fit with one decision value. The references and share counts were chosen from the z-domain recursion. For Cs within ±10 %, Cpy from 20 to 120 fF and Cpx from 40 to 120 fF, every reference sees at least three decisions of each value. tests/test_model_bench.py holds the bench to that, and recovers Cs within 0.3 %, Cpy within 1.5 fF and Cpx within 2 fF from ideal share lines at codes 0, 2 and 7. In the runs below every reference gave exactly three one-decisions.
+
+We ran the bench by hand on 2026-12-25 at commit 2c9935f, one corner at a time, with `signoff sim signoff/core.toml model --corner CORNER -j 1` (three ngspice runs at a time, other jobs sharing the machine). A window-run is the time of one 33-cycle window of the scans at that corner, and the ngspice time is the sum over the run folders from each deck's and log's file times.
+
+| Corner | Transistor counts, 10 to 50 pF | max_count_error | least_separation | Cs / Cpy / Cpx at code 2 | Bench wall time | ngspice time | Window-runs |
+|---|---|---|---|---|---|---|---|
+| tt | 13 11 8 6 4 1 0 0 0 | 0 | 1 | 0.7540 pF / 81.6 fF / 65.1 fF | 8.4 min | 24.5 core-min | 13.5 (109 s a window) |
+| slow | 13 11 9 7 5 3 1 0 0 | 0 | 2 | 0.8278 pF / 81.8 fF / 65.1 fF | 9.7 min | 27.9 core-min | 13.9 (120 s) |
+| fast | 12 10 7 5 2 0 0 0 0 | 0 | 2 | 0.6797 pF / 81.2 fF / 64.0 fF | 8.9 min | 25.7 core-min | 14.1 (110 s) |
+
+The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs on the parent commit a0dc641, with the offset ramp in place of the search, gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
+
+`make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
 The logic command bench (benches/logic.sh) runs the self-checking bench benches/logic_bench.sv, which drives the model and the counter through windows at several Cp and codes with threshold changes and rst_n pulses and checks each count, touch and ready against its own tally of the model's decisions, and the Icarus reset test benches/logic_reset.sv, which counts unknown output bits after rst_n from unknown, random and reached states.
 
@@ -170,15 +236,46 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-A window of the whole channel costs several times the 60 s of one core that the CPU budget allows (taycap architecture, Budgets). Device evaluation of some 190 PSP devices is 85 % of it, at about 1.3 ms a Newton iteration. Three attempts to bring it down were recorded on the 10 pF window of the table deck at tt, each run in a scratch copy of the project with three to five other ngspice runs beside it (doc/failures.md has the details):
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 107 s alone (2026-12-24, before any other work, `signoff sim` of the one-window deck), so the budget here is 38.5 minutes and 257 core-minutes.
+
+Two clean-clone CI runs were made on this machine (8 cores, 2026-12-25), with nothing else running:
+
+| Commit | Slots (schematic, core) | Wall time | CPU time | ngspice sum from the run logs | Ended (core, schematic) |
+|---|---|---|---|---|---|
+| b8bb56c | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
+| 78eede6 | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
+
+Both are over the budget, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. In the first run three cores stood idle for the last 20 minutes once the core configuration had ended, so the schematic configuration now may take every core. The core configuration's three model corners run three ngspice runs each, so up to 17 runs shared the 8 cores in the second run, and each run's deck and log times (scripts/run_times.py, printed by .ci/run) then count the time it waited for a core. The CPU time (the `times` line of .ci/run) is the true sum. The table gives the second run by bench.
+
+| Configuration | Bench | Runs | Windows | ngspice core-minutes | Seconds a window | Reference windows a window |
+|---|---|---|---|---|---|---|
+| core | model | 36 | 27 | 199.8 | 444 | 4.15 |
+| core | offset | 90 | 0 | 9.7 | | |
+| core | pair | 3 | 6 | 20.3 | 203 | 1.89 |
+| core | sampler | 8 | 0 | 13.1 | | |
+| taycap | faults | 2 | 0 | 2.1 | | |
+| taycap | noise | 3 | 0 | 0.0 | | |
+| taycap | offset | 90 | 0 | 8.1 | | |
+| taycap | pair | 19 | 38 | 119.7 | 189 | 1.77 |
+| taycap | power | 2 | 1 | 7.7 | 461 | 4.31 |
+| taycap | ripple | 12 | 28 | 99.4 | 213 | 1.99 |
+| taycap | sampler | 14 | 0 | 18.9 | | |
+| taycap | table | 3 | 12 | 49.8 | 249 | 2.33 |
+| all | | 282 | 112 | 548.5 | | |
+
+The model bench's windows count only its scans, so its seconds a window include the share runs. Run one corner at a time (section Model and logic), it took 24.5 to 27.9 core-minutes a corner, about 14 window-runs, against 66.6 here. The power bench's window is the channel window plus the replay.
+
+The benches were made cheaper for this without fewer rows, corners, samples or cycles: the ripple bench runs three rippled windows at 10 kHz and one at 100 kHz in place of four at both (36 window-runs down to 28), the offset bench finds the trip by a seven-step search at about 0.3 of the ramp's cost (Comparator offset), the model bench runs both share references of a code in one run of 21.35 us (about 14 window-runs a corner, from 18), and the power bench replays only the down-shifters and the counter. The integration settings are unchanged (Gear order 2, reltol 1e-4, trtol 1): reltol 1e-3 stalled in 24 of 29 rows of a whole CI run, and trtol 2, 3, 4 and 7 stalled in the channel (tool notes, section ngspice).
+
+Even perfectly packed, 304 core-minutes need 38 minutes of 8 cores, about the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s.
+
+Earlier attempts on the window cost, recorded on the 10 pF window of the table deck at tt with three to five other ngspice runs beside it (doc/failures.md has the details):
 
 | Attempt | Seconds a window at tt | Outcome |
 |---|---|---|
 | Backward Euler, reltol 1e-4, trtol 14 (the first channel's settings), unbuffered binary bank | 538 | ran every bench at every corner and sample of the first channel |
 | 1. Trapezoidal rule, reltol 1e-4, trtol 1 | 232 | Vx at the first six decisions within 0.02 mV of the present settings; stalled at the slow corner (2.532 us, node xchan.xlsd.shifted); at trtol 7 it stalled at tt |
-| 2. Gear order 2, reltol 1e-4, trtol 1 | 306 (slow 294, fast 268) | counted at all three corners; now the benches' setting (see below) |
-| 3. Cs bank as binary groups with code buffers, 38 fewer static devices | 504 against 621 for the thermometer bank, three runs side by side | kept; Vx at all 32 decisions within 0.005 mV of the thermometer bank; the planted fault moved to the reversed code bus |
+| 2. Gear order 2, reltol 1e-4, trtol 1 | 306 (slow 294, fast 268) | counted at all three corners; now the benches' setting |
+| 3. Cs bank as binary groups with code buffers, 38 fewer static devices | 504 against 621 for the thermometer bank, three runs side by side | kept; Vx at all 32 decisions within 0.005 mV of the thermometer bank |
 
-None of them reaches 60 s, so the core configuration stays out of CI and the window cost stands in signoff/pending. The benches now run Gear order 2 at trtol 1 with the buffered binary bank, because on this machine backward Euler made a CI run longer than its 120-minute limit: a clean-clone run of commit 289b567 under backward Euler had not finished the first two-window pair runs after 22 minutes, which puts its 86 windows past two hours on 8 cores. That run was stopped there. The nodes that leave the rails at clock edges in the run that stalled (z, the preamp outputs and three stack nodes, doc/failures.md) are the next place to look.
-
-The power deck now stops at a 5-minute limit in place of 30, since it cannot finish in CI either way, and the planted fault reruns one sampler run at tt in place of the whole sampler bench. The last whole `.ci/run` that finished took 108 minutes (6469 s) on 8 cores, on commit 59de4a3 with the 30-minute power run. The landing check of commit 742f823 (Gear order 2, the buffered binary bank) passed in 4712 s. The clean-clone `.ci/run` of commit d6fdaeb, with the logic, flow, noise and the two new faults added, took 4103 s on 8 cores (spec 3911 s, faults 164 s), so the 30-minute aim is still missed.
+Those seconds were measured with other work on the machine and compare only within an attempt. Earlier whole CI runs took 108 minutes (59de4a3, with a 30-minute power run), 4712 s (742f823) and 4103 s (d6fdaeb), each with the schematic configuration alone.

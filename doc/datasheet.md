@@ -42,31 +42,35 @@ The count is the number of one-decisions in cycles 1 to 32 of the window, which 
 
 Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
 
-- CI: `.ci/run` on a clean clone of commit d6fdaeb, 2026-12-24 (verdict SIGNOFF OPEN, only the power row open).
+- CI: `.ci/run` on a clean clone of commit 78eede6, 2026-12-25 (the run of b8bb56c gave the same values), both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
 - hand-sch: `signoff sim signoff/taycap.toml BENCH` at the present circuit, 2026-12-24, Gear order 2.
-- model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`).
-- core-sampler: `signoff sim layout/core.toml sampler --corner tt --at code=2`, 2026-12-24.
+- model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`), with share references of 4 and 8 times Cs and the offset ramp. The count tables and plots below come from these runs.
 
 | Figure | Limit | tt | slow | fast | Kind, run |
 |---|---|---|---|---|---|
 | Count at 10 / 20 / 30 / 50 pF, code 2 | within 1 of 12 / 7 / 3 / 0 at tt | 12 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | schematic, CI |
 | Count at 10 / 20 / 30 / 50 pF, code 2 | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | extracted, model-run |
 | The same, model | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | model, model-run |
-| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, model-run |
+| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, CI (model-run gave the same) |
 | Separation of 15 and 21 pF | at least 2 | 2 | 2 | 3 | schematic, CI |
+| Separation of 15 and 21 pF | at least 2 | 3 | 3 | 3 | extracted, CI |
 | Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in 15, 3 in one | | | schematic, CI |
-| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, model-run |
+| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, CI and model-run |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
-| Comparator offset sigma, 30 samples | at most 10 mV | 4.40 mV | 4.37 mV | 4.64 mV | schematic, CI |
-| Comparator offset, no mismatch | | -2.5 mV | -2.5 mV | -2.5 mV | extracted, model-run (1 mV ramp steps) |
+| Comparator offset sigma, 30 samples | at most 10 mV | 4.41 mV | 4.38 mV | 4.58 mV | schematic, CI |
+| Comparator offset sigma, 30 samples | at most 10 mV | 3.21 mV | 3.31 mV | 3.11 mV | extracted, CI |
+| Comparator offset, no mismatch | | -2.5 mV | -2.5 mV | -2.5 mV | extracted, CI (1 mV search) |
 | Cs at code 2 | 0.75 pF within 1 % at tt | 0.7486 pF | 0.8237 pF | 0.6749 pF | schematic, CI (tt), hand-sch |
-| Cs at code 2 | | 0.7546 pF | 0.8283 pF | 0.6800 pF | extracted, model-run |
+| Cs at code 2 | | 0.7540 pF | 0.8278 pF | 0.6797 pF | extracted, CI (model bench fit) |
+| Cs error at codes 0 to 7 | within 1 % at tt | +0.12, +0.51, +0.53, +0.63, +1.08, +1.04, +0.97, +0.97 % | | | extracted, CI (sampler bench; codes 4 and 5 missed) |
 | Cpy at code 2 | at most 45 fF at tt | 33.6 fF | 34.6 fF | 32.5 fF | schematic, CI and hand-sch |
-| Cpy at code 2 | at most 45 fF at tt | 80.9 fF | 81.1 fF | 80.7 fF | extracted, model-run (missed) |
-| Cpx at code 2, all of x but the panel | 200 fF budget | 67.6 fF | 67.2 fF | 63.5 fF | extracted, model-run |
-| Power, 20 pF, code 2 | at most 60 uW at tt | 40.3 uW | | | schematic, by hand (power deck at tt, 109-cell counter) |
+| Cpy at code 2 | at most 45 fF at tt | 81.1 fF | 81.8 fF | 81.2 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast; missed) |
+| Cpx at code 2, all of x but the panel | 200 fF budget | 65.1 fF | 65.1 fF | 64.0 fF | extracted, CI (model bench fit) |
+| Power, 20 pF, code 2 | at most 60 uW at tt | 39.74 uW | | | schematic, CI (two-run power bench) |
 
-Every extracted figure above comes from runs by hand: the core configuration (layout/core.toml) is not run in CI, because a window costs several times the CPU budget's 60 s (README, Run time). The extracted pair and offset rows have not been run. The extracted Cpy misses its budget, and the sampler's y route must shrink (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
+The core configuration (signoff/core.toml) now runs in CI, so every extracted row above is judged on each landing. The extracted Cpy misses its budget, and so does the Cs of codes 4 and 5, until the sampler's top-plate routes are redrawn (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
+
+The extracted comparator's offset sigma (3.21 / 3.31 / 3.11 mV) lies below the schematic's (4.41 / 4.38 / 4.58 mV) by 1.20, 1.07 and 1.47 mV. A sigma from 30 samples has a standard error of about sigma/sqrt(58), so the difference of two such sigmas has one of about 0.72 mV, and the differences are 1.7, 1.5 and 2.0 of those. At tt and slow the two sigmas therefore lie within the spread of two 30-sample estimates, and at fast the difference sits at its edge. The three corners draw the same mismatch samples, so they are not three independent checks. By the kit's mismatch formula a two-finger device and its two drawn halves give the same sigma, so no cause in the layout is shown.
 
 The count tables for every code and Cp, at every corner, are in doc/count_tables.md (generated by scripts/count_tables.py from model-run). Each corner has three tables: ideal (nominal Cs, no parasitics, no offset), with the extracted parasitics, and with each code's Cs error and the offset.
 
@@ -76,7 +80,7 @@ The plot shows the model's count for codes 0, 2, 4 and 7 and the transistor coun
 
 ## Power
 
-The power deck runs one 20 pF window at code 2 with the counter as kit standard cells. It gave 40.3 uW at tt (39.4 uW from AVDD with the bias current, 0.96 uW from DVDD), by hand on the deck that signoff generates, with the 109-cell counter of the first synthesis. The counter now comes from the flow's own synthesis (98 cells), and the deck has not been rerun on it. In CI the deck stops at its 5-minute limit, so the power row stays pending.
+The power bench measures one 20 pF window at code 2 in two runs. The channel's window with the counter in Icarus gives the AVDD power, 39.02 uW with the 2 uA bias. Its d, clk and rst at the down-shifters' inputs are then replayed through 1 kohm into the three down-shifters and the 98-cell standard-cell counter from the flow's own synthesis, which gives all the DVDD power, 0.711 uW. The total is 39.74 uW at tt against the 60 uW limit (CI). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 and 0.96 uW).
 
 Only the two supply totals are simulated. The split below is an estimate from the bias currents and the charge moved each cycle, at 3.3 V and 1 MHz.
 

@@ -34,3 +34,21 @@ The first binary Cs bank drove each select switch's NMOS gate straight from its 
 ## Extracted sampler over its Cpy budget
 
 The drawn sampler loads y with 80.9 fF at code 2 and tt against the 45 fF budget, where the schematic's estimate gives 33.6 fF (the model bench's share runs at tt, slow and fast, and `signoff sim layout/core.toml sampler` at tt, 2026-12-24). The y route between the bank, S1 and S3 and the select switches' diffusion carry about 47 fF more than the schematic's wire load. Cpy rises with code, from 36 fF at code 0 to 112 fF at code 7, as each switched-in unit adds its switch and stub. Not mended yet: the y route must shrink and the switches must share diffusion. The model takes the extracted Cpy, so it still agrees with the transistors, and the extracted 20 pF count at tt is 8 (7 on the schematic). The row stands in signoff/pending as layout_sampler.
+
+## Power replay stalled at falling clock edges
+
+The power bench's replay run (the recorded d, clk and rst into the three down-shifters and the 98-cell counter) stopped with "timestep too small" about 3.9 ns into a falling clk edge, as the clk down-shifter's input passed 0.7 V and before clkout had moved. ngspice named node thr0, the first node of the deck. With thr0 grounded it named thr1, the next one, so the Newton failure was not local to that pin, and the step had been cut to 1e-20 s without converging.
+
+| Step limit | Thinning | Outcome |
+|---|---|---|
+| 10 ns | 10 mV | stalled at 19.5 us (twice, once with vntol 10 uV) |
+| 5 ns | 10 mV | ran the window in six runs, 347 to 484 s at tt |
+| 5 ns | 20 mV | stalled at 36.5 us |
+| 5 ns | 50 mV | stalled at 13.5 us |
+| 2 ns | 10 mV | stalled at 19.5 us |
+
+On a short replay with clk from a pulse source, which stalled at 3.5 us, a Newton limit of 40 iterations, KLU in place of Sparse and an XSPICE device in the deck changed nothing, and vntol at 10 uV passed that edge but not 19.5 us in the full replay. The stall needed the clk down-shifter to drive the counter's clock inverter (x59, which drives all 20 flip-flops before clock-tree synthesis). With a kit buffer between them, or with the counter clocked from its own 1.2 V source, the same edges passed. The cause is not found. The bench keeps the one setting that has run through the window (5 ns, 10 mV), and any change to the channel or the counter may move a falling edge onto the stall again.
+
+## Extracted Cs above 1 % at codes 4 and 5
+
+The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of b8bb56c). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Not mended yet: the units' switches move beside their units so that every top route is short and mirrored within its group. The rows stand in signoff/pending.
