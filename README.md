@@ -15,7 +15,7 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 78eede6 with an empty HOME and a copy of the shared folder beside it, on 2026-12-25: 168 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (29 of 29 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 10 of 13 rows met, the three misses on the pending list, the layout fault caught), in 2628 s on 8 cores. The same run of b8bb56c, which differs in the sharing of cores and the model bench's time limit, gave the same value for every row. **By hand** names its command.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit a06a7cc with an empty HOME and a copy of the shared folder beside it, on 2026-12-25: 168 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (29 of 29 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 10 of 13 rows met, the three misses on the pending list, the layout fault caught), in 3596 s on 8 cores. Two earlier clean-clone runs of the same benches on 2026-12-25, on a faster machine and from commits that were not kept, gave the same value for every row. **By hand** names its command.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -120,7 +120,7 @@ Every PWL corner is a breakpoint, so the recorded waveforms are thinned to the c
 | replay | DVDD | 0.711 uW | 380 s |
 | both | | 39.74 uW | 486 s |
 
-The figures come from `signoff sim signoff/taycap.toml power --corner tt -j 1` on 2026-12-25, with a count of 7 from both counters. The times are those of a second such run beside `make reference`, whose window took 109 s, so the bench costs 4.47 reference windows, or 9.3 minutes of one core on the reference machine against the 10 that the architecture allows. Four runs gave the same figures, and the replay alone took 347 to 484 s in six runs as the load on this shared machine changed. The clean-clone CI runs of b8bb56c and 78eede6 gave the same figures, the bench taking 520 and 461 s there beside the other runs. The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
+The figures come from `signoff sim signoff/taycap.toml power --corner tt -j 1` on 2026-12-25, with a count of 7 from both counters. The times are those of a second such run beside `make reference`, whose window took 109 s, so the bench costs 4.47 reference windows, or 9.3 minutes of one core on the reference machine against the 10 that the architecture allows. Four runs gave the same figures, and the replay alone took 347 to 484 s in six runs as the load on this shared machine changed. The CI run gave the same figures, the bench taking 688 s there beside the other runs (Run time). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
 
 The replay is the weak point. It stalled with "timestep too small" about 4 ns into a falling clk edge at every step limit we tried (10, 5 and 2 ns), and only the present setting (5 ns, 10 mV) has run through the whole window (doc/failures.md). A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
 
@@ -133,7 +133,7 @@ Two effects of the comparator shape the search:
 - The trip moves by about 0.1 to 0.15 mV with the last decision, so an input inside that band is decided high and low in turn. Three cycles are read so that this alternation can be told from a decision that is still changing, and a step that alternates is taken as the trip itself.
 - Cycle 0 of a step is not read, because the operating point leaves the SR latch high, low or at its metastable midpoint (22 of 210 steps at fast).
 
-We compared the search with the earlier 90-cycle ramp (1 mV a cycle, run from the parent commit ba6552a) on the same 30 mismatch samples at each corner, with `signoff sim signoff/taycap.toml offset --corner CORNER -j 2`. The ramp ran at tt on 2026-12-24, and the other runs on 2026-12-25.
+We compared the search with the earlier 90-cycle ramp (1 mV a cycle, the offset bench of commit c64a079) on the same 30 mismatch samples at each corner, with `signoff sim signoff/taycap.toml offset --corner CORNER -j 2`. The ramp ran at tt on 2026-12-24, and the other runs on 2026-12-25.
 
 | Corner | Ramp sigma | Search sigma | Largest difference of a sample | Samples with an alternating step |
 |---|---|---|---|---|
@@ -171,7 +171,7 @@ The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`m
 | sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | DRC, LVS and area from CI; devices, ports and wiring by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
 | comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | as above |
 
-The sampler bench on the extracted sampler at tt, all eight codes (`signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, before the configuration joined CI), gave these Cs errors and Cpy, and the CI runs of b8bb56c and 78eede6 gave the same. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (33.6 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired.
+The sampler bench on the extracted sampler at tt, all eight codes (`signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, before the configuration joined CI), gave these Cs errors and Cpy, and the CI run gave the same. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (33.6 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -216,7 +216,7 @@ It prints `max_count_error` and `least_separation` with the fitted parameters. E
 
 A share run starts from x = 0 at the window reset and reads eight shares on e0. A second reset then moves sel to e1, 10 ns after rst rises as in a window, and seven shares are read there. The deck sets the reset period to 10 us through `reset_period`, which bench_sources.inc keeps at 33 us for every other deck. A code thus costs 21.35 us with the three settling cycles, where the earlier runs at 4 and 8 times Cs took two runs of 18.5 us. With those references the first one-decision only came near the fifth and seventh share, so short runs left the fit with one decision value. The references and share counts were chosen from the z-domain recursion. For Cs within ±10 %, Cpy from 20 to 120 fF and Cpx from 40 to 120 fF, every reference sees at least three decisions of each value. tests/test_model_bench.py holds the bench to that, and recovers Cs within 0.3 %, Cpy within 1.5 fF and Cpx within 2 fF from ideal share lines at codes 0, 2 and 7. In the runs below every reference gave exactly three one-decisions.
 
-We ran the bench by hand on 2026-12-25 at commit 2c9935f, one corner at a time, with `signoff sim signoff/core.toml model --corner CORNER -j 1` (three ngspice runs at a time, other jobs sharing the machine). A window-run is the time of one 33-cycle window of the scans at that corner, and the ngspice time is the sum over the run folders from each deck's and log's file times.
+We ran the bench by hand on 2026-12-25, on the sources that commit 0846513 holds before its last edit (the code check's messages), one corner at a time, with `signoff sim signoff/core.toml model --corner CORNER -j 1` (three ngspice runs at a time, other jobs sharing the machine). A window-run is the time of one 33-cycle window of the scans at that corner, and the ngspice time is the sum over the run folders from each deck's and log's file times.
 
 | Corner | Transistor counts, 10 to 50 pF | max_count_error | least_separation | Cs / Cpy / Cpx at code 2 | Bench wall time | ngspice time | Window-runs |
 |---|---|---|---|---|---|---|---|
@@ -224,7 +224,7 @@ We ran the bench by hand on 2026-12-25 at commit 2c9935f, one corner at a time, 
 | slow | 13 11 9 7 5 3 1 0 0 | 0 | 2 | 0.8278 pF / 81.8 fF / 65.1 fF | 9.7 min | 27.9 core-min | 13.9 (120 s) |
 | fast | 12 10 7 5 2 0 0 0 0 | 0 | 2 | 0.6797 pF / 81.2 fF / 64.0 fF | 8.9 min | 25.7 core-min | 14.1 (110 s) |
 
-The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs on the parent commit a0dc641, with the offset ramp in place of the search, gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
+The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
 `make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
@@ -236,38 +236,39 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 107 s alone (2026-12-24, before any other work, `signoff sim` of the one-window deck), so the budget here is 38.5 minutes and 257 core-minutes.
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 147 s alone (2026-12-25, before any other work, `make reference`), so the budget here is 52.9 minutes and 353 core-minutes. On the machine of the day before it took 107 s.
 
-Two clean-clone CI runs were made on this machine (8 cores, 2026-12-25), with nothing else running:
+The clean-clone CI run of a06a7cc (8 cores, 2026-12-25, nothing else running) is the present figure. Two runs of the same benches the day before, on the faster machine and from commits that were not kept, are given for comparison, each against that machine's budget:
 
-| Commit | Slots (schematic, core) | Wall time | CPU time | ngspice sum from the run logs | Ended (core, schematic) |
-|---|---|---|---|---|---|
-| b8bb56c | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
-| 78eede6 | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
+| Run | Reference window | Budget | Slots (schematic, core) | Wall time | CPU time | ngspice sum from the run logs | Ended (core, schematic) |
+|---|---|---|---|---|---|---|---|
+| a06a7cc, 2026-12-25 | 147 s | 52.9 min, 353 core-min | 8, 3 | 3596 s (59.9 min) | 414 core-min | 739.6 core-min | 51 min, 60 min |
+| earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
+| earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
 
-Both are over the budget, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. In the first run three cores stood idle for the last 20 minutes once the core configuration had ended, so the schematic configuration now may take every core. The core configuration's three model corners run three ngspice runs each, so up to 17 runs shared the 8 cores in the second run, and each run's deck and log times (scripts/run_times.py, printed by .ci/run) then count the time it waited for a core. The CPU time (the `times` line of .ci/run) is the true sum. The table gives the second run by bench.
+Every run is over its budget, by 13 % in wall time and 17 % in CPU time in the run of a06a7cc, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. Scaled by the reference windows, the runs on the two machines agree within 3 % (59.9 minutes at 147 s is 50.9 at 125 s; 43.8 minutes at 107 s is 51.2). The schematic configuration may take every core, so that no core idles once the core configuration has ended. The core configuration's three model corners run three ngspice runs each, so up to 17 runs share the 8 cores, and each run's deck and log times (scripts/run_times.py, printed by .ci/run) then count the time it waited for a core. The CPU time (the `times` line of .ci/run) is the true sum. In the run of a06a7cc the last nine minutes ran the power bench's replay alone on one core. The table gives that run by bench.
 
 | Configuration | Bench | Runs | Windows | ngspice core-minutes | Seconds a window | Reference windows a window |
 |---|---|---|---|---|---|---|
-| core | model | 36 | 27 | 199.8 | 444 | 4.15 |
-| core | offset | 90 | 0 | 9.7 | | |
-| core | pair | 3 | 6 | 20.3 | 203 | 1.89 |
-| core | sampler | 8 | 0 | 13.1 | | |
-| taycap | faults | 2 | 0 | 2.1 | | |
+| core | model | 36 | 27 | 271.7 | 604 | 4.11 |
+| core | offset | 90 | 0 | 13.2 | | |
+| core | pair | 3 | 6 | 24.3 | 243 | 1.65 |
+| core | sampler | 8 | 0 | 18.8 | | |
+| taycap | faults | 2 | 0 | 2.8 | | |
 | taycap | noise | 3 | 0 | 0.0 | | |
-| taycap | offset | 90 | 0 | 8.1 | | |
-| taycap | pair | 19 | 38 | 119.7 | 189 | 1.77 |
-| taycap | power | 2 | 1 | 7.7 | 461 | 4.31 |
-| taycap | ripple | 12 | 28 | 99.4 | 213 | 1.99 |
-| taycap | sampler | 14 | 0 | 18.9 | | |
-| taycap | table | 3 | 12 | 49.8 | 249 | 2.33 |
-| all | | 282 | 112 | 548.5 | | |
+| taycap | offset | 90 | 0 | 11.7 | | |
+| taycap | pair | 19 | 38 | 152.6 | 241 | 1.64 |
+| taycap | power | 2 | 1 | 11.5 | 688 | 4.68 |
+| taycap | ripple | 12 | 28 | 138.2 | 296 | 2.01 |
+| taycap | sampler | 14 | 0 | 25.3 | | |
+| taycap | table | 3 | 12 | 69.5 | 348 | 2.37 |
+| all | | 282 | 112 | 739.6 | | |
 
-The model bench's windows count only its scans, so its seconds a window include the share runs. Run one corner at a time (section Model and logic), it took 24.5 to 27.9 core-minutes a corner, about 14 window-runs, against 66.6 here. The power bench's window is the channel window plus the replay.
+The model bench's windows count only its scans, so its seconds a window include the share runs. Run one corner at a time (section Model and logic), it took 24.5 to 27.9 core-minutes a corner, about 14 window-runs, against 90.6 here (its 271.7 over three corners). The power bench's window is the channel window plus the replay.
 
 The benches were made cheaper for this without fewer rows, corners, samples or cycles: the ripple bench runs three rippled windows at 10 kHz and one at 100 kHz in place of four at both (36 window-runs down to 28), the offset bench finds the trip by a seven-step search at about 0.3 of the ramp's cost (Comparator offset), the model bench runs both share references of a code in one run of 21.35 us (about 14 window-runs a corner, from 18), and the power bench replays only the down-shifters and the counter. The integration settings are unchanged (Gear order 2, reltol 1e-4, trtol 1): reltol 1e-3 stalled in 24 of 29 rows of a whole CI run, and trtol 2, 3, 4 and 7 stalled in the channel (tool notes, section ngspice).
 
-Even perfectly packed, 304 core-minutes need 38 minutes of 8 cores, about the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s.
+Even perfectly packed, 414 core-minutes need 52 minutes of 8 cores, about the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s.
 
 Earlier attempts on the window cost, recorded on the 10 pF window of the table deck at tt with three to five other ngspice runs beside it (doc/failures.md has the details):
 

@@ -42,7 +42,7 @@ The count is the number of one-decisions in cycles 1 to 32 of the window, which 
 
 Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
 
-- CI: `.ci/run` on a clean clone of commit 78eede6, 2026-12-25 (the run of b8bb56c gave the same values), both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
+- CI: `.ci/run` on a clean clone of commit a06a7cc, 2026-12-25 (two earlier runs of the same benches that day, from commits that were not kept, gave the same values), both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
 - hand-sch: `signoff sim signoff/taycap.toml BENCH` at the present circuit, 2026-12-24, Gear order 2.
 - model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`), with share references of 4 and 8 times Cs and the offset ramp. The count tables and plots below come from these runs.
 

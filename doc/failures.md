@@ -51,4 +51,4 @@ On a short replay with clk from a pulse source, which stalled at 3.5 us, a Newto
 
 ## Extracted Cs above 1 % at codes 4 and 5
 
-The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of b8bb56c). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Not mended yet: the units' switches move beside their units so that every top route is short and mirrored within its group. The rows stand in signoff/pending.
+The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of a06a7cc). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Not mended yet: the units' switches move beside their units so that every top route is short and mirrored within its group. The rows stand in signoff/pending.
