@@ -216,7 +216,7 @@ It prints `max_count_error` and `least_separation` with the fitted parameters. E
 
 A share run starts from x = 0 at the window reset and reads eight shares on e0. A second reset then moves sel to e1, 10 ns after rst rises as in a window, and seven shares are read there. The deck sets the reset period to 10 us through `reset_period`, which bench_sources.inc keeps at 33 us for every other deck. A code thus costs 21.35 us with the three settling cycles, where the earlier runs at 4 and 8 times Cs took two runs of 18.5 us. With those references the first one-decision only came near the fifth and seventh share, so short runs left the fit with one decision value. The references and share counts were chosen from the z-domain recursion. For Cs within ±10 %, Cpy from 20 to 120 fF and Cpx from 40 to 120 fF, every reference sees at least three decisions of each value. tests/test_model_bench.py holds the bench to that, and recovers Cs within 0.3 %, Cpy within 1.5 fF and Cpx within 2 fF from ideal share lines at codes 0, 2 and 7. In the runs below every reference gave exactly three one-decisions.
 
-We ran the bench by hand on 2026-12-25, on the sources that commit 0846513 holds before its last edit (the code check's messages), one corner at a time, with `signoff sim signoff/core.toml model --corner CORNER -j 1` (three ngspice runs at a time, other jobs sharing the machine). A window-run is the time of one 33-cycle window of the scans at that corner, and the ngspice time is the sum over the run folders from each deck's and log's file times.
+We ran the bench by hand on 2026-12-25, on an earlier state of the bench in commit 0846513 (that state was not kept as a commit), one corner at a time, with `signoff sim signoff/core.toml model --corner CORNER -j 1` (three ngspice runs at a time, other jobs sharing the machine). A window-run is the time of one 33-cycle window of the scans at that corner, and the ngspice time is the sum over the run folders from each deck's and log's file times.
 
 | Corner | Transistor counts, 10 to 50 pF | max_count_error | least_separation | Cs / Cpy / Cpx at code 2 | Bench wall time | ngspice time | Window-runs |
 |---|---|---|---|---|---|---|---|
@@ -224,7 +224,7 @@ We ran the bench by hand on 2026-12-25, on the sources that commit 0846513 holds
 | slow | 13 11 9 7 5 3 1 0 0 | 0 | 2 | 0.8278 pF / 81.8 fF / 65.1 fF | 9.7 min | 27.9 core-min | 13.9 (120 s) |
 | fast | 12 10 7 5 2 0 0 0 0 | 0 | 2 | 0.6797 pF / 81.2 fF / 64.0 fF | 8.9 min | 25.7 core-min | 14.1 (110 s) |
 
-The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
+The model bench of the CI run of a06a7cc gave the same counts, max_count_error, least_separation and code-2 fits at every corner. The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
 `make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
