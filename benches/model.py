@@ -215,11 +215,7 @@ def scan_counts(lines, scan):
         if slot not in codes:
             raise SampleError(f"the {panel} pF window printed no code")
         check_codes(f"the {panel} pF window", [codes[slot]], SWEEP_CODE)
-        count, _, ready = windows.decode(window, high)
-        if not ready:
-            raise SampleError(f"the {panel} pF window was not registered")
-        windows.check_count(slot, count, sampled)
-        counts[panel] = count
+        counts[panel] = windows.registered_count(slot, window, high, sampled, f"the {panel} pF window")[0]
     return counts
 
 

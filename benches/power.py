@@ -123,10 +123,7 @@ def figures(window_lines, replay_lines):
         raise SampleError(f"the window run gave {len(runs)} windows, not 1")
     if "avdd" not in powers:
         raise SampleError("the window run gave no AVDD power")
-    icarus = windows.decode(runs[0], high)
-    if not icarus[2]:
-        raise SampleError("the window was not registered (ready low) in the window run")
-    windows.check_count(0, icarus[0], sampled)
+    icarus = windows.registered_count(0, runs[0], high, sampled, "the window of the window run")
 
     replay_high, dvdd_watts, replay_window = parse_replay(replay_lines)
     cells = windows.decode(replay_window, replay_high)

@@ -91,6 +91,16 @@ def check_count(window, count, sampled):
         raise SampleError(f"window {window} counted {count}, but its down-shifted decisions sum to {implied}")
 
 
+def registered_count(window, bits, high, sampled, name):
+    """Count, touch and ready of a window that must have registered, with its count checked
+    against its own decisions."""
+    decoded = decode(bits, high)
+    if not decoded[2]:
+        raise SampleError(f"{name} was not registered (ready low)")
+    check_count(window, decoded[0], sampled)
+    return decoded
+
+
 def least_margin_mv(margins, window_count):
     seen = {index for index, _, _ in margins}
     if seen != set(range(window_count)):
