@@ -14,10 +14,17 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 PSD = (14, 0)
 THICK_OXIDE = (44, 0)
 PIN_PURPOSE = 2
+METAL2_TEXT = (10, 25)
 
 # ROUTING PITCH
 TRACK = 0.48            # M2 and M3 pitch
@@ -109,6 +116,13 @@ class Drawer:
         self.via2(x, y)
         self.box(METAL3, x - TRACK_HALF, y - 0.35, x + TRACK_HALF, y + 0.35)
 
+    def upper_stack(self, x, y):
+        """Metal3 up to a Metal5 pad at one point."""
+        self.square(VIA3, x, y, 0.095)
+        self.square(METAL4, x, y, 0.31)
+        self.square(VIA4, x, y, 0.095)
+        self.square(METAL5, x, y, 0.31)
+
     def poly_contact(self, x, y):
         self.square(GATPOLY, x, y, 0.15)
         self.square(CONT, x, y, 0.08)
@@ -149,6 +163,10 @@ class Drawer:
         pin = (spec[0], PIN_PURPOSE)
         self.square(pin, x, y, 0.1)
         self.cell.shapes(self.layer(pin)).insert(db.DText(name, db.DTrans(x, y)))
+
+    def label(self, name, x, y):
+        """Text alone on Metal2, which names an inner net without making it a port."""
+        self.cell.shapes(self.layer(METAL2_TEXT)).insert(db.DText(name, db.DTrans(x, y)))
 
 
 def draw_comparator(layout):
@@ -384,6 +402,28 @@ def draw_comparator(layout):
     draw.m3(x2 - 1.9, amp_inm_low, c0)
     draw.m3(x2 + 1.9, amp_inp_low, shared_track)
 
+    # HOLD CAPACITORS
+    # The two MIMs are mirrored about the pair's axis, over the bias and pair rows. Their Metal5
+    # plates merge into one avss sheet, which also shields the output risers below it.
+    # They stand 1.2 um apart rather than MIM.b's 0.6 um, because the PCell's TopMetal1 sits
+    # 0.22 um inside each MIM and TM1.b asks 1.64 um between the two.
+    hold_size, hold_space = 8.0, 1.2
+    hold_bottom = ptap_bottom + 0.2             # sheet flush with the thick-oxide edge
+    hold_top = hold_bottom + hold_size
+    hold_pad = hold_top + 0.6 + 0.71            # Metal5 pad 0.4 um clear of the sheet
+    for side, riser in ((-1, x1 - 2.6), (1, x1 + 2.6)):
+        origin = x1 + side * hold_space / 2 - (hold_size if side < 0 else 0)
+        draw.pcell("cmim", {"w": f"{hold_size:g}u", "l": f"{hold_size:g}u"}, origin, hold_bottom)
+
+        # top plate out to the riser
+        draw.box(TOPMETAL1, riser - 0.82, hold_top - 1.0, riser + 0.82, hold_pad + 0.63)
+        draw.square(TOPVIA1, riser, hold_pad, 0.21)
+        draw.upper_stack(riser, hold_pad)
+
+        # bottom plate down to the rail
+        draw.stack(x1 + side * 4.0, rail_bottom)
+        draw.upper_stack(x1 + side * 4.0, rail_bottom)
+
     # SR LATCH AND BUFFER
     # Each column is an NMOS below the channel and a PMOS above it on one poly line.
     nmos_top = s4 + 2
@@ -476,6 +516,10 @@ def draw_comparator(layout):
     draw.port("d", 2, g6 + 0.9, pk0)
     draw.port("avdd", 1, x1, rail_top)
     draw.port("avss", 1, x1, rail_bottom)
+
+    # PROBED INNER NETS
+    draw.label("amp_inp", x1 - 2.6, shared_track)
+    draw.label("amp_inm", x1 + 2.6, c0)
     return cell
 
 

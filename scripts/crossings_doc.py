@@ -25,6 +25,8 @@ those corners do not reach, and run each block's shortest bench once at each of 
 outside CI.
 
 - The sampler bench runs the sampler, the phase generator and the comparator, at codes 0, 2 and 7.
+- The excursion bench runs the same blocks over a reset cycle and the shares after it, at codes
+  0, 2 and 7, and reads the lowest z and the highest preamplifier outputs.
 - The offset bench runs the comparator with its down-shifter, once and without mismatch.
 - The pair bench (15 and 21 pF windows at code 2) is the shortest bench that runs the selector,
   the phase generator and the down-shifters inside the channel.

@@ -12,6 +12,8 @@ xload_p amp_inp amp_inp avdd avdd sg13_hv_pmos w=1u l=4u     $ low gm for a gain
 xload_m amp_inm amp_inm avdd avdd sg13_hv_pmos w=1u l=4u     $ matched to xload_p
 xwire_p amp_inp avss cparasitic c=2f
 xwire_m amp_inm avss cparasitic c=2f
+xhold_p amp_inp avss cap_cmim w=8u l=8u                      $ 100 fF takes the latch reset kick, under 0.3 V
+xhold_m amp_inm avss cap_cmim w=8u l=8u                      $ matched to xhold_p
 
 * STRONGARM LATCH
 xclock latch_tail clk avss avss sg13_hv_nmos w=4u l=0.45u              $ wide for a fast start at slow

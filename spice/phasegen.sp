@@ -45,16 +45,22 @@ xgap_p ph1_busy gap_n avdd avdd sg13_hv_pmos w=0.3u l=1u        $ small, its inp
 xgap_n ph1_busy gap_n avss avss sg13_hv_nmos w=0.3u l=1u   
 
 * PH2 GATE
-* ph2 is clk low once the gap has passed.
+* ph2 is clk low once the gap has passed. It rises through 300 kohm, about 10 ns into the
+* gates of S3 and S4, so that z falls slowly after a one-decision and the parked top
+* plates stay near ground. ph2b falls only once ph2 is high, so the S3 pmos closes after
+* S4 holds z. Both fall fast at the end of ph2.
 xph2_nor_pa ph2_stack clock avdd avdd sg13_hv_pmos w=1.2u l=0.4u
 xph2_nor_pb ph2_set_n ph1_busy ph2_stack avdd sg13_hv_pmos w=1.2u l=0.4u
 xph2_nor_na ph2_set_n clock avss avss sg13_hv_nmos w=0.3u l=0.45u
 xph2_nor_nb ph2_set_n ph1_busy avss avss sg13_hv_nmos w=0.3u l=0.45u
-xph2b_p ph2b ph2_set_n avdd avdd sg13_hv_pmos w=1u l=0.4u       $ 40 fF of TG gates and wire
-xph2b_n ph2b ph2_set_n avss avss sg13_hv_nmos w=0.5u l=0.45u
+xph2b_pa ph2b ph2_set_n avdd avdd sg13_hv_pmos w=1u l=0.4u      $ 40 fF of TG gates and wire
+xph2b_pb ph2b ph2 avdd avdd sg13_hv_pmos w=1u l=0.4u
+xph2b_na ph2b ph2_set_n ph2b_stack avss sg13_hv_nmos w=1u l=0.45u
+xph2b_nb ph2b_stack ph2 avss avss sg13_hv_nmos w=1u l=0.45u
 xph2_mid_p ph2_mid ph2_set_n avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 xph2_mid_n ph2_mid ph2_set_n avss avss sg13_hv_nmos w=0.3u l=0.45u
-xph2_p ph2 ph2_mid avdd avdd sg13_hv_pmos w=1u l=0.4u
+xph2_p ph2_pull ph2_mid avdd avdd sg13_hv_pmos w=1u l=0.4u
+xph2_res ph2_pull ph2 avss rhigh w=0.5u l=100u               $ 300 kohm, slow rise
 xph2_n ph2 ph2_mid avss avss sg13_hv_nmos w=0.5u l=0.45u
 
 * COMPARATOR CLOCK

@@ -10,7 +10,7 @@ xr2n reset reset_b avss avss sg13_hv_nmos w=1u l=0.45u
 xs1 avdd y ph1 ph1b avdd avss tgate_precharge
 xs2 d z ph1 ph1b avdd avss tgate_bottom
 xs3 x y ph2 ph2b avdd avss tgate
-xs4 avss z ph2 ph2b avdd avss tgate_bottom
+xs4 z ph2 avss avss sg13_hv_nmos w=8u l=0.45u ng=4 ; 16 times the S3 nmos, holds z near 0 V while y falls
 xs5 x reset avss avss sg13_hv_nmos w=5u l=0.45u ng=2 ; 0.25 kohm at slow, shared drain keeps x light
 
 * CAPACITOR BANK

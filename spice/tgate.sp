@@ -1,8 +1,10 @@
 * SHARE SWITCH
-* Even finger count puts the shared inner drain on b, the more sensitive side.
+* The nmos turns on with S4 and is kept small, so that its current through S4 leaves z
+* within 0.3 V of ground when y falls from AVDD. The pmos waits for ph2b, which falls
+* only once ph2 is high. Even finger count puts the pmos inner drain on b.
 .subckt tgate a b en enb avdd avss
-xn b en a avss sg13_hv_nmos w=2u l=0.45u ng=2 ; passes mid-rail with the pmos
-xp b enb a avdd sg13_hv_pmos w=2u l=0.4u ng=2 ; under 5 kohm over the x range at slow
+xn b en a avss sg13_hv_nmos w=0.5u l=0.45u ; passes low x, current-limited
+xp b enb a avdd sg13_hv_pmos w=2u l=0.4u ng=2 ; passes mid-rail, settles y at slow
 .ends tgate
 
 * UNIT SELECT SWITCH
