@@ -78,9 +78,12 @@ def read_config(text):
         if not reason:
             raise ReportError(f"corner {corner.get('name')} has no comment that gives its reason")
         corner["reason"] = reason
+    # A deck bench with no post script prints its figures into its own run.log
+    plain_decks = {bench.get("name") for bench in settings.get("bench", []) if "deck" in bench and "post" not in bench}
     for row in rows:
         if "." not in row.get("figure", ""):
             raise ReportError(f"row {row.get('name')} has no figure BENCH.NAME")
+        row["log"] = "run.log" if row["figure"].split(".")[0] in plain_decks else "post.log"
     return corners, rows
 
 
@@ -106,7 +109,7 @@ def tail(path, count=LOG_LINES):
 
 
 def read_figures(path):
-    """Figures printed by a bench's post script, or None when it printed none."""
+    """Figures printed by a bench's post script (or by a plain deck), or None when it printed none."""
     try:
         with open(path, errors="replace") as stream:
             lines = stream.read().splitlines()
@@ -145,7 +148,7 @@ def gather(folder, corners, rows):
             values, void, details = [], [], {}
             for at in conditions(row):
                 run = os.path.join(folder, "spec", bench, run_folder(corner["name"], at))
-                figures = read_figures(os.path.join(run, "post.log"))
+                figures = read_figures(os.path.join(run, row["log"]))
                 if figures is None or quantity not in figures:
                     void.append({"run": run, "run_log": tail(os.path.join(run, "run.log")),
                                  "post_log": tail(os.path.join(run, "post.log"))})

@@ -240,3 +240,73 @@ class CommandTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+DECK_CONFIG = CONFIG + """
+[[bench]]
+name = "excursion"
+deck = "benches/excursion.sp"
+
+[[bench]]
+name = "sampler"
+deck = "benches/sampler.sp"
+post = "python3 benches/sampler_fit.py"
+
+[[spec]]
+name = "z_undershoot"
+figure = "excursion.z_least_mv"
+min = -300
+at = {code = [0, 7]}
+unit = "mV"
+"""
+
+DECK_LOG = """\
+z_least             =  -5.096200e-02 at=  3.510000e-06
+z_least_mv = {z}
+Total analysis time (seconds) = 31.2
+"""
+
+
+class PlainDeckTest(unittest.TestCase):
+    """A deck without a post script is read from its run.log, the others from post.log."""
+
+    def deck_runs(self, folder, lows):
+        project = Project(folder)
+        clean(project)
+        for corner in ("cold", "hot"):
+            for code, low in zip((0, 7), lows):
+                project.run("excursion", f"{corner}_code_{code}", log=DECK_LOG.format(z=low))
+        corners, rows = crossings_doc.read_config(DECK_CONFIG)
+        return crossings_doc.gather(folder, corners, rows)
+
+    def test_logs_follow_the_bench(self):
+        _, rows = crossings_doc.read_config(DECK_CONFIG)
+        logs = {row["name"]: row["log"] for row in rows}
+        self.assertEqual(logs["z_undershoot"], "run.log")
+        self.assertEqual(logs["residual"], "post.log")
+
+    def test_lowest_z_in_both_orders(self):
+        for lows in ((-350, -60), (-60, -350)):
+            with tempfile.TemporaryDirectory() as folder:
+                table = self.deck_runs(folder, lows)
+            self.assertEqual(table["z_undershoot", "hot"]["status"], "missed")
+            self.assertAlmostEqual(table["z_undershoot", "hot"]["value"], -350)
+
+    def test_met_deck(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table = self.deck_runs(folder, (-51, -110))
+        self.assertEqual(table["z_undershoot", "cold"]["status"], "met")
+        self.assertAlmostEqual(table["z_undershoot", "cold"]["value"], -110)
+
+    def test_deck_without_its_figure_is_void(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.deck_runs(folder, (-51, -110))
+            Project(folder).run("excursion", "cold_code_7", log="doAnalyses: TRAN:  Timestep too small")
+            corners, rows = crossings_doc.read_config(DECK_CONFIG)
+            table = crossings_doc.gather(folder, corners, rows)
+        self.assertEqual(table["z_undershoot", "cold"]["status"], "void")
+
+    def test_garbled_deck_figure_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(crossings_doc.ReportError):
+                self.deck_runs(folder, ("-5x1", -110))

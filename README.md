@@ -124,6 +124,10 @@ The figures come from `signoff sim signoff/taycap.toml power --corner tt -j 1` o
 
 The replay is the weak point. It stalled with "timestep too small" about 4 ns into a falling clk edge at every step limit we tried (10, 5 and 2 ns), and only the present setting (5 ns, 10 mV) has run through the whole window (doc/failures.md). A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
 
+### Node excursions
+
+The excursion bench (benches/excursion.sp) runs the phase generator, the sampler and the comparator on a 10 pF panel over a reset cycle and the ten shares after it, at codes 0, 2 and 7. The reset grounds x, so the first shares follow zero decisions and y falls furthest from AVDD while S4 holds z. The deck reads the lowest z and the highest level of each preamp output above AVDD, which must stay at -300 mV or above and 300 mV or below at every corner (rows z_undershoot and preamp_kick_inp and _inm, and their extracted twins in the core configuration). A run takes about half a minute of one core. It also prints the least level of the phase generator's three stack nodes, which hold no row (doc/failures.md lists them).
+
 ### Comparator offset
 
 The offset bench (benches/offset.sp) runs the comparator with its down-shifter and finds each sample's trip point by a successive-approximation search in the deck's control block. Each step sets a DC input about AVDD/2, through 100 kohm onto 20 pF, runs 3.35 us from the operating point and reads the decision 300 ns after the rising edges of cycles 1, 2 and 3. The step size halves from 32 mV down to 1 mV, so seven steps reach 63 mV either side of AVDD/2 and close on a 1 mV bracket. benches/offset.py takes the offset as the middle of that bracket. It fails when the search does not close, when a step's cycles disagree, when a low decision lies above a high one, when the trip lies outside the range, or when a line is missing or garbled.
@@ -186,7 +190,7 @@ The core configuration, signoff/core.toml, holds the locked core limits (signoff
 
 ### Crossings
 
-The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, offset and pair benches once at each crossing through crossings/crossings.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about two hours of one core (45 minutes on three) and is not part of CI.
+The specification's ranges are also crossed where the three corners do not reach (slow and cold with typical or bcs passives, fast and hot at low supply or with wcs passives, sf hot and fs cold at 3.0 V). `make crossings` runs the sampler, excursion, offset and pair benches once at each crossing through crossings/crossings.toml, three ngspice runs at a time, and writes doc/crossings.md from the report, with the run that made it. It takes about two hours of one core (45 minutes on three) and is not part of CI.
 
 ### Planted faults
 
@@ -195,7 +199,7 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 | Fault | Slip | Row it must fail |
 |---|---|---|
 | code_bus_reversed | the code bus reversed where the sampler instantiates the Cs bank; codes 0, 2 and 7 read the same, code 1 gives 1.25 pF | `sampler_cs_code1`, typical corner |
-| select_switch_oversized | the seven unit select switches instantiated as the share switch (tgate) in place of tgate_select; Cpy, one of the model's parameters, rises to 54.8 fF at code 2 (`signoff sim` sampler at tt, code 2, on a patched copy, 2026-12-24) | `sampler_cpy`, typical corner |
+| select_switch_oversized | the seven unit select switches instantiated as the precharge switch (tgate_precharge) in place of tgate_select; Cpy, one of the model's parameters, rises to 91.0 fF at code 2 (`signoff sim` sampler at tt, code 2, on a patched copy, 2026-12-25) | `sampler_cpy`, typical corner |
 | window_off_by_one | the counter's window constant 31 in place of 32, so the count leaves out cycle 32 | `logic_bench` |
 | output_via_missing (core configuration) | the comparator's output riser drawn without its lower Via2, so the output NMOS drain is left off d; the patch is to layout/comparator_cell.py, and the fault's build remakes the GDS | `lvs` of the comparator |
 

@@ -7,13 +7,16 @@ those corners do not reach, and run each block's shortest bench once at each of 
 outside CI.
 
 - The sampler bench runs the sampler, the phase generator and the comparator, at codes 0, 2 and 7.
+- The excursion bench runs the same blocks over a reset cycle and the shares after it, at codes
+  0, 2 and 7, and reads the lowest z and the highest preamplifier outputs.
 - The offset bench runs the comparator with its down-shifter, once and without mismatch.
 - The pair bench (15 and 21 pF windows at code 2) is the shortest bench that runs the selector,
   the phase generator and the down-shifters inside the channel.
 
 Cs itself is not held at the crossings, because it follows the MIM corner. The bars are those
-that the schematic configuration holds at its slow and fast corners. The offset bench steps its
-ramp by 1 mV a cycle, so its figure is the middle of the 1 mV step in which the decision turns.
+that the schematic configuration holds at its slow and fast corners. The offset bench searches
+for the trip by successive approximation down to 1 mV, so its figure is the middle of the last
+1 mV bracket, or the input at which the decision alternates.
 Residuals near 1 uV (3.3e-5 % of 3.0 V) lie at ngspice's voltage tolerance (vntol).
 
 ## Crossings
@@ -36,19 +39,22 @@ Residuals near 1 uV (3.3e-5 % of 3.0 V) lie at ngspice's voltage tolerance (vnto
 | crossing_top_plates | sampler.top_plate_min_mv | >= -300 mV | lowest unit top plate, codes 0, 2 and 7 |
 | crossing_offset | offset.offset_mv | recorded | comparator trip point less vth with its down-shifter, no mismatch (recorded) |
 | crossing_separation_15_21 | pair.separation | >= 2 counts | count at 15 pF less count at 21 pF, Cs 0.75 pF; runs the selector, phase generator and down-shifters |
+| crossing_z_undershoot | excursion.z_least_mv | >= -300 mV | lowest z over a reset cycle and the shares after it, codes 0, 2 and 7 |
+| crossing_preamp_kick_inp | excursion.amp_inp_most_mv | <= 300 mV | highest amp_inp above AVDD, codes 0, 2 and 7 |
+| crossing_preamp_kick_inm | excursion.amp_inm_most_mv | <= 300 mV | highest amp_inm above AVDD, codes 0, 2 and 7 |
 
 ## Results
 
 Each entry is the worst value over the codes of the run. The pair's counts of the 15 and 21 pF windows follow its separation. A void entry is a run that gave no figure.
 
-| Crossing | crossing_residual (%) | crossing_y_overshoot (mV) | crossing_top_plates (mV) | crossing_offset (mV) | crossing_separation_15_21 (counts) |
-|---|---|---|---|---|---|
-| ss_cold_typical | 1.75e-06 | 132 | -91.6 | -0.503 | 2 (9, 7) |
-| ff_hot_low_supply | 4.68e-05 | 117 | -135 | -0.503 | 3 (9, 6) |
-| ss_cold_bcs | 3.33e-05 | 125 | -90.1 | -0.503 | 3 (9, 6) |
-| ff_hot_wcs | 2.78e-05 | 147 | -170 | -0.503 | 2 (10, 8) |
-| sf_hot_low_supply | 3.33e-05 | 120 | -131 | -0.503 | 2 (9, 7) |
-| fs_cold_low_supply | 3.33e-06 | 131 | -99.3 | -0.503 | 2 (9, 7) |
+| Crossing | crossing_residual (%) | crossing_y_overshoot (mV) | crossing_top_plates (mV) | crossing_offset (mV) | crossing_separation_15_21 (counts) | crossing_z_undershoot (mV) | crossing_preamp_kick_inp (mV) | crossing_preamp_kick_inm (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_typical | 3.33e-05 | 132 | -91.2 | 0 | 2 (9, 7) | -73 | -497 | -837 |
+| ff_hot_low_supply | 3.33e-05 | 116 | -146 | 0.001 | 3 (9, 6) | -97.8 | -176 | -467 |
+| ss_cold_bcs | 3.33e-05 | 125 | -101 | 0 | 3 (9, 6) | -73.2 | -483 | -639 |
+| ff_hot_wcs | 2.78e-05 | 147 | -148 | 0.001 | 3 (10, 7) | -107 | -167 | -455 |
+| sf_hot_low_supply | 3.33e-05 | 120 | -138 | 0 | 2 (9, 7) | -99.8 | -240 | -188 |
+| fs_cold_low_supply | 3.33e-05 | 130 | -88.9 | 0 | 2 (9, 7) | -71.8 | -460 | -785 |
 
 ## Missed rows
 
@@ -60,13 +66,12 @@ Every run gave its figures.
 
 ## Run
 
-- Command: `signoff run crossings/taycap.toml -j 3`
-- Finished: 2026-12-24 18:49 UTC
-- Commit: ac8d312
-- Verdict: FAIL
-- Wall time of a run, three at a time: offset 0.4 to 0.6 min (6 runs), pair 10.1 to 13.3 min (6 runs), sampler 2.2 to 3.3 min (18 runs)
+- Command: `make crossings`
+- Finished: 2026-12-25 09:28 UTC
+- Commit: 64d9789
+- Verdict: PASS
+- Wall time of a run, three at a time: excursion 0.5 to 0.9 min (18 runs), offset 0.1 to 0.2 min (6 runs), pair 5.7 to 7.4 min (6 runs), sampler 1.5 to 2.5 min (18 runs)
 - signoff's note on bench sampler: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-
-The configuration was then named crossings/taycap.toml, so signoff took the schematic configuration's six pending rows (power, the logic rows and the flow rows) as its own and failed them as unused. Those six items alone gave the verdict FAIL, and the four binding rows passed. The file has since been renamed crossings/crossings.toml, with no change but a comment on its name, and `make crossings` runs it.
+- signoff's note on bench excursion: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 
 This file is written by scripts/crossings_doc.py from the run's report and run folders.

@@ -52,3 +52,39 @@ On a short replay with clk from a pulse source, which stalled at 3.5 us, a Newto
 ## Extracted Cs above 1 % at codes 4 and 5
 
 The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of a06a7cc). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Not mended yet: the units' switches move beside their units so that every top route is short and mirrored within its group. The rows stand in signoff/pending.
+
+## z and the preamp outputs past the rails
+
+The excursion bench (benches/excursion.sp: phase generator, sampler and comparator on a 10 pF panel over a reset cycle and ten shares after it) found z at -384, -806 and -1948 mV at codes 0, 2 and 7 at fast, and amp_inp 1164 mV above AVDD at every code (`signoff sim signoff/taycap.toml excursion --corner fast --at code=N`, schematic of 22c7599, 2026-12-25). A forward-biased junction on z takes charge from Cs, and one on a preamp output disturbs the next decision.
+
+- z. S3 and S4 closed on the same edges, and ph2b, which closes the S3 PMOS, fell one inverter before ph2, which closes S4. y then fell from AVDD through the strong S3 PMOS while z floated or was held only by the 0.5 um S4 NMOS, so z followed y down through Cs, more so as Cs grew against z's own capacitance. S4 is now one 8 um NMOS (its PMOS could not hold z near ground and is gone), and the share switch's NMOS is 0.5 um, so that the current it passes while S4 holds z leaves z near ground. ph2b now falls only once ph2 is high (a NAND of ph2 with its own set signal), so the S3 PMOS closes after S4 holds z.
+- Parked top plates. With the strong S4 alone, z fell so fast after a one-decision that the parked units' top plates were kicked to -677 mV at code 2 at fast (sampler bench), against -166 mV before. ph2 now rises through 300 kohm (rhigh), about 10 ns into the S3 and S4 gates, and falls as before. The top plates then read -149, -173 and -74 mV at codes 0, 2 and 7 at fast.
+- Preamp outputs. When the StrongARM resets, its precharge PMOS pull the inner nodes and the outputs to AVDD, and latch_tail rises behind them, so the input devices' gate-drain and gate-source capacitance push charge into each preamp output. Only the pair's 2 uA drains it, because the diode-connected load can only source current. 100 fF MIMs from amp_inp and amp_inm to avss now hold both outputs below AVDD.
+
+After the mends the same bench read z at -51, -71 and -110 mV at fast and -49 and -74 mV at codes 2 and 7 at slow, and the preamp outputs stayed below AVDD at both corners. The pair deck kept its separation (2 at tt, 3 at slow and fast) and the table deck its counts (11, 7, 3 and 0) at tt. The rows z_undershoot and preamp_kick_inp and _inm hold the bench at codes 0, 2 and 7 at every corner in both configurations and at the crossings.
+
+The stack nodes left outside the rails are listed rather than mended. Each is an inner node of a NAND or NOR stack, or a weak inverter's output, pulled below ground by the gate-drain capacitance of a fast edge. Its charge carries no signal, and the forward bias stays under 0.45 V, where the junction of a small n+ diffusion passes negligible current.
+
+| Node | Block | Least level, slow to fast |
+|---|---|---|
+| ph1_stack | phase generator, ph1 NAND | -0.35 to -0.40 V |
+| ph1_busy | phase generator, gap inverter | -0.25 to -0.41 V |
+| clkc_stack | phase generator, clkc NAND | -0.09 to -0.16 V |
+| reset_stack | comparator, SR latch | -0.26 to -0.34 V |
+| set_stack | comparator, SR latch | -0.01 to -0.04 V |
+
+The comparator's two stack nodes were read on the schematic at fast and slow with an earlier state of the bench on the same day. The bench now prints the phase generator's three, which both configurations simulate as schematics.
+
+The select-switch fault (tests/faults/select_switch_oversized.patch) instantiated the unit select switches as the share switch. With the share switch's NMOS at 0.5 um it lifted Cpy only to 44.2 fF, under the 45 fF budget, so the fault now instantiates them as the precharge switch (91.0 fF, sampler bench at tt, code 2).
+
+## trtol 7 after the excursion mends
+
+With z and the preamp outputs inside the rails, the decks were run once more at trtol 7 and xtrtol 7 (Gear order 2, reltol 1e-4, the kit's model unchanged; a copy of signoff/taycap.toml with those two settings, `signoff sim ... -j 1`, 2026-12-25, with up to ten other runs on the machine):
+
+| Deck | tt | slow | fast |
+|---|---|---|---|
+| reference window (table, 10 pF window) | ran, 142 s | not run | not run |
+| table, four windows | stalled at 39.519 us | stalled at 4.017 us | stalled at 34.111 us |
+| pair, two windows | stalled at 22.521 us | stalled at 15.116 us | ran, 145 s a window, separation 3 |
+
+Every stall was "timestep too small" with the step at 1.25e-20 s. So the mends did not clear the stall, as the clamped diagnosis copy had suggested, and trtol 7 is not adopted: no clean-clone CI was run at that setting. This is the third recorded attempt on the window's cost, after the cheaper benches and the study of the stall (README, Run time), and the benches stay at trtol 1.
