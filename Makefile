@@ -83,7 +83,8 @@ layout-rules: $(GDS)
 	done
 
 core: rtl gds lvs layout-rules
-	signoff run signoff/core.toml
+	MODEL_JOBS=$(call model_jobs,$(CORES)) signoff run signoff/core.toml \
+	    -j $(shell expr $(CORES) / $(call model_jobs,$(CORES)))
 
 # MAIN JOB: the channel at typical, printing its count table
 table: rtl
@@ -108,14 +109,15 @@ crossings: rtl
 	    --command "make crossings" || status=1; exit $$status
 
 # DATASHEET FIGURES
-# The model bench on the drawn core at each corner (by hand, outside CI), then the plots
-# and the count tables that doc/datasheet.md shows. OFFSET_RUN is a signoff sim of the
-# offset bench over its mismatch samples.
+# The model bench on the drawn core at each corner (by hand, outside CI, the three corners
+# at once from three cores up), then the plots and the count tables that doc/datasheet.md
+# shows. OFFSET_RUN is a signoff sim of the offset bench over its mismatch samples.
 MODEL_RUNS = build/signoff/model_*
 OFFSET_RUN = build/signoff/offset_samples
 model-runs: rtl lvs gds
 	for corner in tt slow fast; do \
-	    signoff sim signoff/core.toml model --corner $$corner --out build/signoff/model_$$corner & \
+	    MODEL_JOBS=$(call model_jobs,$(CORES)) signoff sim signoff/core.toml model --corner $$corner \
+	        -j 1 --out build/signoff/model_$$corner $(if $(SERIAL),;,&) \
 	done; wait
 
 offset-samples: rtl
@@ -141,21 +143,29 @@ test-rtl: build/rtl/window_counter.vvp
 	grep -q '^counter_smoke: pass' build/rtl/counter_smoke.log
 
 # SIGN-OFF
-# The configurations run side by side. The schematic one may use every core, so that no
-# core idles once the shorter core configuration has ended; until then the two share the
-# cores. Each one's output is printed once both have ended.
+# No more ngspice runs start than the machine has cores. From three cores up the two
+# configurations run side by side, the core configuration on a third of the cores and the
+# schematic one on the rest; on fewer they run one after the other on every core. The
+# model bench runs its own decks in parallel while signoff counts it as one run, so its
+# runs a corner times signoff's runs must fit the share. Each configuration's output is
+# printed once both have ended.
 CORES := $(shell nproc)
-CORE_JOBS ?= $(shell expr \( $(CORES) + 2 \) / 3)
-TAYCAP_JOBS ?= $(CORES)
+SERIAL := $(shell [ $(CORES) -lt 3 ] && echo yes)
+CORE_SHARE := $(if $(SERIAL),$(CORES),$(shell expr \( $(CORES) + 2 \) / 3))
+TAYCAP_JOBS := $(if $(SERIAL),$(CORES),$(shell expr $(CORES) - $(CORE_SHARE)))
+model_jobs = $(shell expr $(1) / 3 \| 1)
+MODEL_JOBS := $(call model_jobs,$(CORE_SHARE))
+CORE_JOBS := $(shell expr $(CORE_SHARE) / $(MODEL_JOBS))
 
 signoff: rtl lvs gds
 	@mkdir -p build
-	@pids=""; for config in $(CONFIGS); do \
+	@pids=""; status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); jobs=$(TAYCAP_JOBS); \
 	    if [ $$name = core ]; then jobs=$(CORE_JOBS); fi; \
-	    signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	    MODEL_JOBS=$(MODEL_JOBS) signoff run $$config -j $$jobs > build/$$name.signoff.log 2>&1 & \
+	    if [ -n "$(SERIAL)" ]; then wait $$! || status=1; else pids="$$pids $$!"; fi; \
 	done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \

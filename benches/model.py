@@ -113,6 +113,19 @@ def run_deck(job):
         return samples.readlines()
 
 
+def worker_count(setting):
+    """ngspice runs at a time from MODEL_JOBS, one when it is not set."""
+    if setting is None:
+        return 1
+    try:
+        count = int(setting)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise SampleError(f"MODEL_JOBS must be a whole number of runs, not '{setting}'")
+    return count
+
+
 def run_all(jobs, workers):
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job[0]: pool.submit(run_deck, job) for job in jobs}
@@ -288,9 +301,10 @@ def command_bench(script):
 
 def main():
     root, folder, header, netlist = command_bench("model.py")
-    workers = int(os.environ.get("MODEL_JOBS", "3"))
 
     try:
+        # signoff counts this bench as one run, so its own runs must fit the share it was given
+        workers = worker_count(os.environ.get("MODEL_JOBS"))
         if not os.path.exists(os.path.join(root, MODEL)):
             raise SampleError(f"{MODEL} is not built")
         jobs = []

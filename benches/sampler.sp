@@ -18,6 +18,15 @@ xcwd d 0 cparasitic c=8f
 * share voltages alone fix Cs and Cpy only relative to the whole capacitance on x.
 cref x 0 3p
 
+* START
+* Before the first reset S3 joins x, y and the switched-in top plates while S1 and S5 are
+* open, so only leakage and rshunt set their operating point. At fast, code 0, x sat near
+* vth and ngspice fell back to a transient op, so they start from 0 V as after a reset.
+* The dynamic gmin stepping left in the log is expected. The phase generator's and the
+* comparator's stages need more Newton steps than itl1 allows, and it completes at every
+* code and corner.
+.ic v(x)=0
+
 .csparam supply = {vdd}
 .csparam unit_code = {code}
 .control

@@ -214,6 +214,17 @@ class ParameterTest(unittest.TestCase):
         self.assertEqual(len(sets["measured"]), 8 * 3 + 2)
 
 
+class WorkerTest(unittest.TestCase):
+    def test_one_unless_set(self):
+        self.assertEqual(model.worker_count(None), 1)
+        self.assertEqual(model.worker_count("3"), 3)
+
+    def test_garbled_or_empty_share_fails(self):
+        for setting in ("", "0", "-2", "two", "1.5"):
+            with self.subTest(setting=setting), self.assertRaises(SampleError):
+                model.worker_count(setting)
+
+
 class DeckTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()

@@ -182,7 +182,7 @@ The layout labels the inner nets that the benches probe (y, z and the unit top p
 
 The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
 
-The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler and the layout fault. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (Run time). `make core` runs the rule checks and the core configuration alone.
+The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler and the layout fault. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (one after the other on fewer than three cores, Run time). `make core` runs the rule checks and the core configuration alone.
 
 ### Crossings
 
@@ -212,7 +212,7 @@ The model bench (benches/model.py, a command bench of the core configuration) ru
 - three selector scans of the channel at code 2 over 10 to 50 pF in 5 pF steps, each count checked against the down-shifted decisions of its own window;
 - the model three times (ideal, with the extracted parasitics, and with each code's Cs error and the offset), written to count_tables.csv.
 
-It prints `max_count_error` and `least_separation` with the fitted parameters. Every share and every scan window also prints the code that the sampler saw, decoded from the code pins against AVDD/2, and the bench fails when that is not the code it set.
+It prints `max_count_error` and `least_separation` with the fitted parameters. It runs MODEL_JOBS of its decks at a time, one unless set, and `make signoff` sets it from the core configuration's share of the cores (Run time). Every share and every scan window also prints the code that the sampler saw, decoded from the code pins against AVDD/2, and the bench fails when that is not the code it set.
 
 A share run starts from x = 0 at the window reset and reads eight shares on e0. A second reset then moves sel to e1, 10 ns after rst rises as in a window, and seven shares are read there. The deck sets the reset period to 10 us through `reset_period`, which bench_sources.inc keeps at 33 us for every other deck. A code thus costs 21.35 us with the three settling cycles, where the earlier runs at 4 and 8 times Cs took two runs of 18.5 us. With those references the first one-decision only came near the fifth and seventh share, so short runs left the fit with one decision value. The references and share counts were chosen from the z-domain recursion. For Cs within ±10 %, Cpy from 20 to 120 fF and Cpx from 40 to 120 fF, every reference sees at least three decisions of each value. tests/test_model_bench.py holds the bench to that, and recovers Cs within 0.3 %, Cpy within 1.5 fF and Cpx within 2 fF from ideal share lines at codes 0, 2 and 7. In the runs below every reference gave exactly three one-decisions.
 
@@ -236,7 +236,7 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 147 s alone (2026-12-25, before any other work, `make reference`), so the budget here is 52.9 minutes and 353 core-minutes. On the machine of the day before it took 107 s.
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 128 s alone (`make reference`, 2026-12-25), so the budget here is 46.1 minutes and 307 core-minutes, and .ci/run scales its run-time table by 128 s unless REFERENCE_WINDOW_S is set. An earlier `make reference` on the same day, which scaled the CI run of a06a7cc below, gave 147 s (52.9 minutes and 353 core-minutes), and on the machine of the day before the window took 107 s.
 
 The clean-clone CI run of a06a7cc (8 cores, 2026-12-25, nothing else running) is the present figure. Two runs of the same benches the day before, on the faster machine and from commits that were not kept, are given for comparison, each against that machine's budget:
 
@@ -246,7 +246,7 @@ The clean-clone CI run of a06a7cc (8 cores, 2026-12-25, nothing else running) is
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
 
-Every run is over its budget, by 13 % in wall time and 17 % in CPU time in the run of a06a7cc, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. Scaled by the reference windows, the runs on the two machines agree within 3 % (59.9 minutes at 147 s is 50.9 at 125 s; 43.8 minutes at 107 s is 51.2). The schematic configuration may take every core, so that no core idles once the core configuration has ended. The core configuration's three model corners run three ngspice runs each, so up to 17 runs share the 8 cores, and each run's deck and log times (scripts/run_times.py, printed by .ci/run) then count the time it waited for a core. The CPU time (the `times` line of .ci/run) is the true sum. In the run of a06a7cc the last nine minutes ran the power bench's replay alone on one core. The table gives that run by bench.
+Every run is over its budget, by 13 % in wall time and 17 % in CPU time in the run of a06a7cc, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. Scaled by the reference windows, the runs on the two machines agree within 3 % (59.9 minutes at 147 s is 50.9 at 125 s; 43.8 minutes at 107 s is 51.2). In the run of a06a7cc the schematic configuration could take every core and each of the three model corners ran three ngspice runs, so up to 17 runs shared the 8 cores. Each run's deck and log times (scripts/run_times.py, printed by .ci/run) therefore count the time it waited for a core, and the CPU time (the `times` line of .ci/run) is the true sum. The power bench started last, and its replay ran alone on one core for the last nine minutes. The table gives that run by bench.
 
 | Configuration | Bench | Runs | Windows | ngspice core-minutes | Seconds a window | Reference windows a window |
 |---|---|---|---|---|---|---|
@@ -280,3 +280,28 @@ Earlier attempts on the window cost, recorded on the 10 pF window of the table d
 | 3. Cs bank as binary groups with code buffers, 38 fewer static devices | 504 against 621 for the thermometer bank, three runs side by side | kept; Vx at all 32 decisions within 0.005 mV of the thermometer bank |
 
 Those seconds were measured with other work on the machine and compare only within an attempt. Earlier whole CI runs took 108 minutes (59de4a3, with a 30-minute power run), 4712 s (742f823) and 4103 s (d6fdaeb), each with the schematic configuration alone.
+
+### Run order and cores
+
+`signoff help` does not say in which order `signoff run` starts a configuration's runs. We found it with five small configurations under build/ whose command benches log when they start (`signoff run CONFIG --only spec` at -j 1 and -j 2, 28 runs, 2026-12-25):
+
+- The rows of the limits file come first, in their order in that file, and the configuration's own rows follow, even those of a further file placed first in the include list.
+- A row's runs go in the order of its corners, and a bench that an earlier row has run is not run again.
+- The order of the [[bench]] tables and their minutes change nothing.
+- At -j 2 the runs start in the same order, two at a time. In 3 of the 28 runs two neighbours in the order started swapped.
+
+The order is therefore set by the locked limits, which the project cannot change. In the schematic limits the power row follows the pair, table, ripple and offset rows, and in the core limits the model rows follow the pair and offset rows, so neither bench can be started first. What follows the power bench is short (the logic and flow rows, the sampler and noise rows, then the planted faults), and those runs fill the cores at the end. The tail is shortened instead by giving every run a whole core:
+
+- No more ngspice runs start than the machine has cores. From three cores up the two configurations run side by side, the core configuration on a third of the cores (rounded up) and the schematic one on the rest.
+- The model bench is one run to signoff but runs MODEL_JOBS of its own decks at a time (one unless set). `make signoff` sets it to a third of the core configuration's share, at least one, and gives signoff that share divided by it.
+- On one or two cores the smaller configuration would idle on its own core for most of the other's run, so the two run one after the other on every core.
+
+| Cores | Configurations | Schematic, -j | Core, -j | Model decks at a time | Most ngspice runs at once |
+|---|---|---|---|---|---|
+| 2 | one after the other | 2 | 2 | 1 | 2 |
+| 8 | side by side | 5 | 3 | 1 | 8 |
+| 16 | side by side | 10 | 3 | 2 | 16 |
+
+On 8 cores each model corner thus runs its twelve decks one after another. At tt that took 39.6 minutes on this machine beside other work, with the counts and code-2 fits of the runs above (`MODEL_JOBS=1 signoff sim signoff/core.toml model --corner tt -j 1`, 2026-12-25), so the three model corners, about 40 core-minutes each, set the core configuration's length. The split has not been through a clean-clone CI run yet, so the run of a06a7cc stays the present figure.
+
+Each bench's minutes, the time-out of one run, are its longest measured run in reference windows, times the 128 s of this machine and 2.4 for a machine that much slower, with the basis beside each value in the configurations. Most runs are from the CI run of a06a7cc, where they also waited for a core.
