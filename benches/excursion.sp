@@ -19,6 +19,10 @@ xcwd d 0 cparasitic c=8f
 * within the run at code 7 only.
 cpanel x 0 10p
 
+* Before the first reset S3 joins x, y and the switched-in top plates while S1 and S5 are
+* open, so x starts from 0 V as after a reset (as in the sampler bench).
+.ic v(x)=0
+
 * The reset cycle is 3 to 4 us and the shares run to 14 us. The phase generator's stack
 * nodes are printed for the record and hold no row.
 .control
