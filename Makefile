@@ -15,9 +15,9 @@ setup:
 	@scripts/check_tools.sh
 
 # LOGIC
-# The power bench's gate-level counter is the flow's own synthesis, which the flow then
-# places and routes as it is.
-FLOW_SYNTH = build/flow/results/ihp-sg13g2/window_counter/base/1_2_yosys.v
+# The power bench's gate-level counter is the routed block, clock tree included. The flow
+# runs as far as its routed database, and the netlist is copied out to build/rtl.
+COUNTER_PORTS = clk d rst rst_n threshold count touch ready
 
 rtl: build/rtl/window_counter.vvp build/rtl/window_counter_gates.sp build/model/model_table.vvp
 
@@ -25,19 +25,19 @@ build/rtl/window_counter.vvp: rtl/window_counter.sv | setup
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-$(FLOW_SYNTH): rtl/window_counter.sv flow/config.mk flow/constraint.sdc flow/run.sh | setup
-	flow/run.sh synth
-
-build/rtl/window_counter_gates.json: $(FLOW_SYNTH) scripts/counter_netlist.tcl
+build/rtl/window_counter_routed.v: rtl/window_counter.sv $(wildcard flow/*) | setup
 	@mkdir -p $(@D)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) NETLIST=$(FLOW_SYNTH) yosys -q -l build/rtl/netlist.log -c scripts/counter_netlist.tcl > /dev/null
+	flow/run.sh netlist $@
+
+build/rtl/window_counter_gates.json: build/rtl/window_counter_routed.v scripts/counter_netlist.tcl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) NETLIST=$< JSON=$@ yosys -q -l build/rtl/netlist.log -c scripts/counter_netlist.tcl > /dev/null
 
 build/rtl/window_counter_gates.sp: build/rtl/window_counter_gates.json scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@
+	$(PYTHON) scripts/gates_to_spice.py $< window_counter $(STDCELL)/spice/sg13g2_stdcell.spice $@ $(COUNTER_PORTS)
 
 # ROUTED COUNTER
 # The kit's stock OpenROAD flow, then timing at slow and fast and the violation count
-flow: $(FLOW_SYNTH)
+flow: | setup
 	flow/run.sh
 
 # CHANNEL MODEL

@@ -16,11 +16,11 @@ orfs() {
 }
 
 # SYNTHESIS
-# make rtl synthesises once for the power bench's netlist, and the full run keeps that result.
-if [ "${1:-}" = synth ]; then
+# make rtl synthesises afresh, and the flow bench keeps that result.
+mode=${1:-}
+if [ "$mode" = netlist ]; then
+    [ -n "${2:-}" ] || { echo "usage: flow/run.sh [netlist OUT.v]" >&2; exit 2; }
     orfs clean_synth
-    orfs synth
-    exit 0
 fi
 orfs synth
 
@@ -30,6 +30,15 @@ find "$results" "$reports" "$logs" -type f ! -name '1_*' ! -name 'synth_*' \
     ! -name clock_period.txt ! -name 'mem*.json' -delete
 rm -f "$work"/sta_*
 orfs finish
+
+# ROUTED NETLIST
+# make rtl copies every cell of the routed block, clock tree and fill included, out of
+# build/flow for the power bench, because the flow bench clears its results there.
+if [ "$mode" = netlist ]; then
+    orfs 6_final.odb.v
+    cp "$results/6_final.odb.v" "$2"
+    exit 0
+fi
 orfs drc
 
 # TIMING, ONE CORNER AT A TIME

@@ -1,4 +1,4 @@
-# The flow's synthesised counter as JSON, for the gate-level power bench
+# The routed counter as JSON, for the gate-level power bench
 yosys -import
 
 read_liberty -lib $::env(LIBERTY)
@@ -6,4 +6,4 @@ read_verilog $::env(NETLIST)
 hierarchy -check -top window_counter
 stat -liberty $::env(LIBERTY)
 
-write_json build/rtl/window_counter_gates.json
+write_json $::env(JSON)
