@@ -17,9 +17,19 @@ LEVELS = "levels.txt"
 RECORDED = {"d": "v(xchan.d)", "clk": "v(clk)", "rst": "v(rst)"}
 REPLAY_STOP = 37e-6  # the replay's tran stop
 
-# Within 10 mV the 0.1 to 0.2 V kicks on a low d stay in the replay, and an edge of
-# 0.66 V/ns moves by under 20 ps. It leaves about 900 corners a window.
-TOLERANCE_VOLTS = 0.01
+# Down-shifters and edges whose delays the replay measures
+SHIFTERS = ("d", "clk", "rst")
+EDGES = ("rise", "fall")
+
+# A delay runs from AVDD/2 at the input to DVDD/2 at the output. The thick-oxide NMOS
+# trips the output before a rising input reaches AVDD/2, so a rising delay can be negative.
+# The inputs' edges are at least 500 ns apart, so a delay of that size belongs to another edge.
+SHIFT_LIMIT_SECONDS = 500e-9
+
+# Within 5 mV the 0.1 to 0.2 V kicks on a low d stay in the replay, and an edge of
+# 0.66 V/ns moves by under 10 ps. It leaves about 1,400 corners a window. At 10 mV the
+# replay stalled at tt at every step limit tried (doc/failures.md).
+TOLERANCE_VOLTS = 0.005
 
 
 # RECORDED LEVELS
@@ -87,8 +97,9 @@ def replay_deck(text, levels):
 # FIGURES
 
 def parse_replay(lines):
-    """The replay's logic-high level, DVDD power and count bits at the window's read-out."""
+    """The replay's logic-high level, DVDD power, count bits at the window's read-out and down-shift delays."""
     high = power = window = None
+    delays = {}
     for number, line in enumerate(lines, 1):
         fields = line.split()
         if not fields:
@@ -100,6 +111,9 @@ def parse_replay(lines):
                 power = float(fields[2])
             elif fields[:2] == ["window", "0"] and len(fields) == 10 and window is None:
                 window = [float(value) for value in fields[2:]]
+            elif (fields[0] == "shift" and len(fields) == 4 and fields[1] in SHIFTERS and fields[2] in EDGES
+                  and (fields[1], fields[2]) not in delays):
+                delays[fields[1], fields[2]] = float(fields[3])
             else:
                 raise ValueError
         except ValueError:
@@ -108,7 +122,15 @@ def parse_replay(lines):
         raise SampleError("the replay gave no logic-high level")
     if power is None or window is None:
         raise SampleError("the replay gave no " + ("DVDD power" if power is None else "count"))
-    return high, power, window
+    for shifter in SHIFTERS:
+        for edge in EDGES:
+            seconds = delays.get((shifter, edge))
+            if seconds is None:
+                raise SampleError(f"the replay gave no {edge} delay of the {shifter} down-shifter")
+            if not abs(seconds) < SHIFT_LIMIT_SECONDS:
+                raise SampleError(f"the {edge} delay of the {shifter} down-shifter, {seconds:g} s, "
+                                  f"is not that of one edge")
+    return high, power, window, delays
 
 
 def supply_power(name, watts):
@@ -125,7 +147,7 @@ def figures(window_lines, replay_lines):
         raise SampleError("the window run gave no AVDD power")
     icarus = windows.registered_count(0, runs[0], high, sampled, "the window of the window run")
 
-    replay_high, dvdd_watts, replay_window = parse_replay(replay_lines)
+    replay_high, dvdd_watts, replay_window, delays = parse_replay(replay_lines)
     cells = windows.decode(replay_window, replay_high)
     if cells != icarus:
         raise SampleError(f"the standard-cell counter read count {cells[0]}, touch {int(cells[1])}, ready {int(cells[2])}, "
@@ -133,7 +155,9 @@ def figures(window_lines, replay_lines):
 
     avdd = supply_power("AVDD", powers["avdd"])
     dvdd = supply_power("DVDD", dvdd_watts)
-    return {"avdd_uw": avdd, "dvdd_uw": dvdd, "total_uw": avdd + dvdd, "count_20pf": icarus[0]}
+    return {"avdd_uw": avdd, "dvdd_uw": dvdd, "total_uw": avdd + dvdd, "count_20pf": icarus[0],
+            "clk_shift_ns": max(delays["clk", edge] for edge in EDGES) * 1e9,
+            "shift_ns": max(delays.values()) * 1e9}
 
 
 # RUNS

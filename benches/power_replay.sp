@@ -1,10 +1,11 @@
-taycap power, replay run: the window's d, clk and rst into the down-shifters and the standard-cell counter
+taycap power, replay run: the window's d, clk and rst into the down-shifters and the routed counter
 .include ../spice/levelshift.sp
 .include ../build/rtl/window_counter_gates.sp
 .include logic_pins.inc
 
 * DOWN-SHIFTERS AND COUNTER
-* The down-shifters are wired as in channel.sp, and the cells are the flow's own synthesis.
+* The down-shifters are wired as in channel.sp. The counter is the routed block, so clkout
+* drives the clock tree's root buffer, and d and rst drive the flow's input buffers.
 xlsd d dout dvdd 0 levelshift
 xlsc clk clkout dvdd 0 levelshift
 xlsr rst rstout dvdd 0 levelshift
@@ -24,13 +25,13 @@ vdvdd dvdd_src 0 {dvdd}
 vmeas_dvdd dvdd_src dvdd_meter 0
 rdvdd dvdd_meter dvdd 1
 
-* A 5 ns step limit: at 10 ns the replay stopped with 'timestep too small' 4 ns into the
-* falling clk edge at 19.5 us. Other limits and thinnings stalled at other falling edges
-* (doc/failures.md), so 5 ns is the setting that has run through the window, not a margin.
 .csparam logic_high = {dvdd}
+.csparam input_half = {vdd/2}
+.csparam output_half = {dvdd/2}
 .control
 save v(dvdd_src) i(vmeas_dvdd) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(touch) v(ready)
-tran 10n 37u 0 5n
+save v(d) v(clk) v(rst) v(dout) v(clkout) v(rstout)
+tran 10n 37u 0 10n
 rusage time traniter accept rejected
 
 * DVDD POWER OVER THE WINDOW
@@ -49,5 +50,22 @@ meas tran b5 find v(count5) at=36.8u
 meas tran flag find v(touch) at=36.8u
 meas tran registered find v(ready) at=36.8u
 echo "window 0 $&b0 $&b1 $&b2 $&b3 $&b4 $&b5 $&flag $&registered" >> replay.txt
+
+* DOWN-SHIFT DELAYS
+* From AVDD/2 at a shifter's input to DVDD/2 at its output, on the first rising and the
+* first falling edge after 3.2 us. That skips the settling cycles and the clk edge at 3 us,
+* and it reaches rst's second rise at 36 us.
+meas tran d_rise trig v(d) val=$&input_half rise=1 td=3.2u targ v(dout) val=$&output_half rise=1 td=3.2u
+meas tran d_fall trig v(d) val=$&input_half fall=1 td=3.2u targ v(dout) val=$&output_half fall=1 td=3.2u
+meas tran clk_rise trig v(clk) val=$&input_half rise=1 td=3.2u targ v(clkout) val=$&output_half rise=1 td=3.2u
+meas tran clk_fall trig v(clk) val=$&input_half fall=1 td=3.2u targ v(clkout) val=$&output_half fall=1 td=3.2u
+meas tran rst_rise trig v(rst) val=$&input_half rise=1 td=3.2u targ v(rstout) val=$&output_half rise=1 td=3.2u
+meas tran rst_fall trig v(rst) val=$&input_half fall=1 td=3.2u targ v(rstout) val=$&output_half fall=1 td=3.2u
+echo "shift d rise $&d_rise" >> replay.txt
+echo "shift d fall $&d_fall" >> replay.txt
+echo "shift clk rise $&clk_rise" >> replay.txt
+echo "shift clk fall $&clk_fall" >> replay.txt
+echo "shift rst rise $&rst_rise" >> replay.txt
+echo "shift rst fall $&rst_fall" >> replay.txt
 .endc
 .end

@@ -16,7 +16,12 @@ set_input_delay -min [expr {10 - $shift_skew}] -clock clk [get_ports d]
 set_input_delay -max [expr {5 + $shift_skew}] -clock clk [get_ports rst]
 set_input_delay -min [expr {-$shift_skew}] -clock clk [get_ports rst]
 
-# Every input is driven by a minimum inverter (the shifter's output stage or a pin buffer)
+# DRIVERS
+# Every input is driven by a minimum inverter (a shifter's output stage or a pin buffer).
+# clk is driven by the clk down-shifter's core inverter (PMOS 0.6 um, NMOS 0.3 um), which
+# is about half of sg13g2_inv_1, the kit's smallest inverter, and whose only load in the
+# block is the clock tree's root buffer. Its edge at clk is therefore slower than this
+# cell gives. The power bench's replay measures that down-shift on the routed block.
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [all_inputs]
 
 # STATIC PINS

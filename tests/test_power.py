@@ -25,8 +25,13 @@ def window_samples(count=7, avdd="3.9e-05", ready=True, decided=None):
     return lines + ([f"power avdd {avdd}"] if avdd is not None else [])
 
 
-def replay_samples(count=7, dvdd="1.1e-06", ready=True):
+SHIFTS = {("d", "rise"): "4e-09", ("d", "fall"): "5e-09", ("clk", "rise"): "6e-09",
+          ("clk", "fall"): "7e-09", ("rst", "rise"): "3e-09", ("rst", "fall"): "2e-09"}
+
+
+def replay_samples(count=7, dvdd="1.1e-06", ready=True, shifts=None):
     lines = [f"high {HIGH}", f"window 0 {bits(count, ready=ready)}"]
+    lines += [f"shift {net} {edge} {seconds}" for (net, edge), seconds in (shifts or SHIFTS).items()]
     return lines + ([f"power dvdd {dvdd}"] if dvdd is not None else [])
 
 
@@ -92,6 +97,52 @@ class FiguresTest(unittest.TestCase):
         lines[1] = "window 0 0.6 1.2 1.2 0 0 0 0 1.2"
         with self.assertRaises(SampleError):
             power.figures(window_samples(), lines)
+
+
+class ShiftTest(unittest.TestCase):
+    def figures(self, changes=None):
+        shifts = dict(SHIFTS)
+        shifts.update(changes or {})
+        return power.figures(window_samples(), replay_samples(shifts=shifts))
+
+    def test_known_delays(self):
+        result = self.figures()
+        self.assertAlmostEqual(result["clk_shift_ns"], 7.0, places=9)
+        self.assertAlmostEqual(result["shift_ns"], 7.0, places=9)
+
+    def test_worst_clk_edge_in_both_orders(self):
+        self.assertAlmostEqual(self.figures({("clk", "rise"): "4.2e-08"})["clk_shift_ns"], 42.0, places=9)
+        self.assertAlmostEqual(self.figures({("clk", "fall"): "4.2e-08"})["clk_shift_ns"], 42.0, places=9)
+        self.assertAlmostEqual(self.figures({("clk", "rise"): "4.2e-08", ("clk", "fall"): "2.1e-08"})
+                               ["clk_shift_ns"], 42.0, places=9)
+
+    def test_worst_shifter_is_any_of_the_three(self):
+        for net in ("d", "rst"):
+            for edge in ("rise", "fall"):
+                result = self.figures({(net, edge): "5.1e-08"})
+                self.assertAlmostEqual(result["shift_ns"], 51.0, places=9, msg=(net, edge))
+                self.assertAlmostEqual(result["clk_shift_ns"], 7.0, places=9, msg=(net, edge))
+
+    def test_early_rising_edge_keeps_its_sign(self):
+        # the output trips before a rising input reaches AVDD/2
+        result = self.figures({("clk", "rise"): "-9e-10", ("clk", "fall"): "2.3e-09"})
+        self.assertAlmostEqual(result["clk_shift_ns"], 2.3, places=9)
+        result = self.figures({("clk", "rise"): "-9e-09", ("clk", "fall"): "-2.3e-09"})
+        self.assertAlmostEqual(result["clk_shift_ns"], -2.3, places=9)
+
+    def test_bad_delays_fail(self):
+        for seconds in ("5e-07", "-5e-07", "1e-06", "nan", "inf", "&clk_fall", "7e-09 ns"):
+            with self.assertRaises(SampleError, msg=seconds):
+                self.figures({("clk", "fall"): seconds})
+
+    def test_missing_or_repeated_delay_fails(self):
+        for key in SHIFTS:
+            lines = [line for line in replay_samples() if line != f"shift {key[0]} {key[1]} {SHIFTS[key]}"]
+            with self.assertRaises(SampleError, msg=key):
+                power.figures(window_samples(), lines)
+        for extra in ("shift clk fall 7e-09", "shift clkout fall 7e-09", "shift clk high 7e-09"):
+            with self.assertRaises(SampleError, msg=extra):
+                power.figures(window_samples(), replay_samples() + [extra])
 
 
 class LevelsTest(unittest.TestCase):
