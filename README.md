@@ -31,7 +31,8 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.21 / 3.31 / 3.11 mV | CI, core offset |
 | Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 3 / 3 / 3 | CI, core pair |
 | Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 239 / 213 / 260 uV rms | CI, noise |
-| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 39.74 uW (39.02 AVDD with bias, 0.711 DVDD); the replay run is fragile (Power, below) | CI, power |
+| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.09 uW (39.02 AVDD with bias, 1.067 DVDD) with the routed counter, where CI gave 39.74 uW with the synthesized one; the replay run is fragile (Power, below) | by hand, `signoff sim signoff/taycap.toml power --corner tt`, 2026-12-25 |
+| Down-shift delay at slow, clock tree's root buffer as the clk load | < 50 ns | 2.67 ns (clk falling; rising −0.60 ns), at most 2.67 ns over the three down-shifters | by hand, `signoff sim signoff/taycap.toml power --corner slow`, 2026-12-25 |
 | Cs error at codes 0 to 7, tt | ±1 % | −0.38, −0.31, −0.18, −0.12, −0.08, −0.05, −0.02, +0.01 % | CI, sampler |
 | Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
 | Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.12, +0.51, +0.53, +0.63, **+1.08**, **+1.04**, +0.97, +0.97 % (codes 4 and 5 missed, on the pending list) | CI, core sampler |
@@ -97,9 +98,9 @@ make test
 
 ## Verification
 
-The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit. The power bench's replay run uses kit standard cells from the flow's own synthesis (ORFS `make synth`, which `make rtl` runs), so it simulates the netlist that the flow places and routes.
+The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit. The power bench's replay run uses the routed counter as kit standard cells, clock tree included (Routed counter), so it simulates the logic that the flow lays out.
 
-All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit (5 ns in the power bench's replay). At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
+All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit. At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
 
 ### Stability and start-up
 
@@ -110,19 +111,21 @@ The channel has no feedback amplifier and no self-biased block: the comparator's
 The power bench (benches/power.py, a command bench) measures one 20 pF window at code 2 in two runs on one core:
 
 - The window run (benches/power_window.sp) is the whole channel with the counter in Icarus, as in the table deck. It gives the AVDD power from 3 to 36 us, which includes the 2 uA bias but not the threshold divider, and it records d, clk and rst at the down-shifters' inputs.
-- The replay run (benches/power_replay.sp) holds only the three down-shifters and the 98-cell counter on DVDD. The recorded levels drive them as PWL sources through 1 kohm each, so all DVDD current comes from this run, over the same interval.
+- The replay run (benches/power_replay.sp) holds only the three down-shifters and the routed 141-cell counter on DVDD, so the clk down-shifter drives the clock tree's root buffer and d and rst drive the flow's input buffers. The recorded levels drive them as PWL sources through 1 kohm each, so all DVDD current comes from this run, over the same interval.
 
-Every PWL corner is a breakpoint, so the recorded waveforms are thinned to the corners that keep them within 10 mV, about 900 for the window. The script checks the Icarus count against the window's own down-shifted decisions, as the function benches do, and then checks that the standard-cell counter reads the same count, touch flag and ready at the window's read-out (36.8 us), which shows that the replay really drove the counter. It fails, and prints no total, when a run fails or stalls, a measure is missing or the counts differ.
+Every PWL corner is a breakpoint, so the recorded waveforms are thinned to the corners that keep them within 5 mV, about 1,400 for the window. The script checks the Icarus count against the window's own down-shifted decisions, as the function benches do, and then checks that the standard-cell counter reads the same count, touch flag and ready at the window's read-out (36.8 us), which shows that the replay really drove the counter. It fails, and prints no total, when a run fails or stalls, a measure is missing or the counts differ.
 
-| Run | Supply | Power at tt | ngspice time |
-|---|---|---|---|
-| window | AVDD with bias | 39.02 uW | 106 s |
-| replay | DVDD | 0.711 uW | 380 s |
-| both | | 39.74 uW | 486 s |
+The replay also measures each down-shifter's delay, from AVDD/2 at its input to DVDD/2 at its output, on the first rising and falling edge after the settling cycles. `clk_shift_ns` is the larger of the clk down-shifter's two and `shift_ns` the largest of all six. A rising delay can be negative, because the thick-oxide NMOS switches the output before the input reaches AVDD/2. The budget of 50 ns is held at slow (DVDD 1.08 V, ss, -40 C), which is where the flow's constraints take the down-shifters' skew from.
 
-The figures come from `signoff sim signoff/taycap.toml power --corner tt -j 1` on 2026-12-25, with a count of 7 from both counters. The times are those of a second such run beside `make reference`, whose window took 109 s, so the bench costs 4.47 reference windows, or 9.3 minutes of one core on the reference machine against the 10 that the architecture allows. Four runs gave the same figures, and the replay alone took 347 to 484 s in six runs as the load on this shared machine changed. The CI run gave the same figures, the bench taking 688 s there beside the other runs (Run time). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
+| Corner | AVDD with bias | DVDD | Total | Count | clk_shift_ns (rise, fall) | shift_ns | Window run | Replay run | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 39.02 uW | 1.067 uW | 40.09 uW | 7 | 2.28 (−0.90, 2.28) | 2.28 | 167 s | 901 s | 1069 s |
+| slow | 33.71 uW | 0.840 uW | 34.55 uW | 8 | 2.67 (−0.60, 2.67) | 2.67 | 204 s | 1015 s | 1220 s |
+| fast | 44.50 uW | 2.767 uW | 47.26 uW | 6 | 2.01 (−1.12, 2.01) | 2.01 | 184 s | 867 s | 1053 s |
 
-The replay is the weak point. It stalled with "timestep too small" about 4 ns into a falling clk edge at every step limit we tried (10, 5 and 2 ns), and only the present setting (5 ns, 10 mV) has run through the whole window (doc/failures.md). A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
+The figures come from `signoff sim signoff/taycap.toml power --corner CORNER --out build/signoff/power_CORNER` on 2026-12-25, two corners at a time with other work on the machine, and the times are the script's wall times. Both counters read the same count at every corner. The DVDD power rose from 0.711 uW on the synthesized counter to 1.067 uW at tt, with the clock tree and the pin buffers, and the total from 39.74 to 40.09 uW against the 60 uW limit. The down-shift budget is met with a wide margin. The replay costs about 2.4 times as much as on the synthesized counter (380 s at 5 ns), so the bench at tt takes 7.3 reference windows of this machine (147 s), or about 15 minutes of one core on the reference machine against the 10 that the architecture allows, and its time-out is 40 minutes. A first run at tt and one at slow with the earlier time-out of 20 minutes were stopped by it. The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
+
+The replay is still the weak point. At 10 mV thinning it stalled with "timestep too small" about 4 ns into a falling clk edge at tt, at every step limit we tried (10, 8, 5 and 2 ns), and at 20 mV it stalled too, while slow and fast ran at 10 mV (doc/failures.md). The bench keeps the 10 ns step limit of the other benches at 5 mV, the setting that ran at all three corners. A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
 
 ### Comparator offset
 
@@ -233,6 +236,8 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 ### Routed counter
 
 `make flow` (or the flow bench) runs flow/run.sh: the kit's stock OpenROAD flow for ihp-sg13g2 from its own folder, with every result under build/flow, then the kit's minimal KLayout deck on the GDS. The flow repairs at the slow and fast corners at once. The figures are then taken from the routed database with its extracted SPEF, in OpenSTA with one corner loaded at a time and a 5 % derate on every delay. The constraints give the shifted clock its 1 us period (the counter acts on the falling edge), and d and rst up to 50 ns of skew either way against it, as each down-shifter takes up to 50 ns at slow. threshold and rst_n are static, and the outputs carry 50 fF. The violation count adds the router's markers, the antenna checker's nets, the KLayout markers and the slew, capacitance and fanout violators at both corners. The deck's global density and coverage rules are counted apart and left out, because they apply to the chip after fill: the bare 112 um block breaks all 15 of them. The whole run takes about 2 minutes on 2 cores.
+
+`make rtl` runs the same flow as far as the routed database (`flow/run.sh netlist`, about a minute on 2 cores) and copies OpenROAD's netlist of every placed cell to build/rtl/window_counter_routed.v, because the flow bench clears its results under build/flow. scripts/gates_to_spice.py turns it into the power bench's subcircuit (build/rtl/window_counter_gates.sp) with the kit's SPICE pin order. The routed block has 141 cells against the 98 of synthesis, chiefly the clock tree (a root buffer and four leaf buffers, all sg13g2_buf_4, with the clock inverter cloned into one sg13g2_inv_1 for each flip-flop) and a buffer on each of the 17 other pins. Cells without devices are left out, which are the 962 fill cells. Decap and antenna cells would be kept, as they have devices, but the flow places none: fill goes in without decaps (flow/config.mk), the kit's flow inserts no tap cells and the router left no antenna to repair. In the run of 2026-12-25 the netlist after clock-tree synthesis and the routed one held the same cells and nets, and two runs of the flow gave the same netlist.
 
 ## Run time
 

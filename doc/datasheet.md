@@ -66,7 +66,8 @@ Three kinds of figure appear side by side. **Schematic** figures come from the h
 | Cpy at code 2 | at most 45 fF at tt | 33.6 fF | 34.6 fF | 32.5 fF | schematic, CI and hand-sch |
 | Cpy at code 2 | at most 45 fF at tt | 81.1 fF | 81.8 fF | 81.2 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast; missed) |
 | Cpx at code 2, all of x but the panel | 200 fF budget | 65.1 fF | 65.1 fF | 64.0 fF | extracted, CI (model bench fit) |
-| Power, 20 pF, code 2 | at most 60 uW at tt | 39.74 uW | | | schematic, CI (two-run power bench) |
+| Power, 20 pF, code 2 | at most 60 uW at tt | 40.09 uW | 34.55 uW | 47.26 uW | schematic with the routed counter, by hand (two-run power bench) |
+| Down-shift delay, largest of the three down-shifters | under 50 ns at slow | 2.28 ns | 2.67 ns | 2.01 ns | schematic with the routed counter, by hand (power bench) |
 
 The core configuration (signoff/core.toml) now runs in CI, so every extracted row above is judged on each landing. The extracted Cpy misses its budget, and so does the Cs of codes 4 and 5, until the sampler's top-plate routes are redrawn (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
 
@@ -80,7 +81,7 @@ The plot shows the model's count for codes 0, 2, 4 and 7 and the transistor coun
 
 ## Power
 
-The power bench measures one 20 pF window at code 2 in two runs. The channel's window with the counter in Icarus gives the AVDD power, 39.02 uW with the 2 uA bias. Its d, clk and rst at the down-shifters' inputs are then replayed through 1 kohm into the three down-shifters and the 98-cell standard-cell counter from the flow's own synthesis, which gives all the DVDD power, 0.711 uW. The total is 39.74 uW at tt against the 60 uW limit (CI). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 and 0.96 uW).
+The power bench measures one 20 pF window at code 2 in two runs. The channel's window with the counter in Icarus gives the AVDD power, 39.02 uW with the 2 uA bias. Its d, clk and rst at the down-shifters' inputs are then replayed through 1 kohm into the three down-shifters and the routed 141-cell counter, clock tree included, which gives all the DVDD power, 1.067 uW. The total is 40.09 uW at tt against the 60 uW limit (`signoff sim signoff/taycap.toml power --corner tt`, 2026-12-25). With the flow's synthesis in place of the routed block, CI gave 39.74 uW (0.711 uW DVDD). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 and 0.96 uW).
 
 Only the two supply totals are simulated. The split below is an estimate from the bias currents and the charge moved each cycle, at 3.3 V and 1 MHz.
 
@@ -91,7 +92,7 @@ Only the two supply totals are simulated. The split below is an estimate from th
 | Phase generator ramps | 1.7 uW | 1 uA sink during ph2 |
 | Cs and Cpy recharge | about 6 uW | (Cs + Cpy) from Vx to AVDD each cycle |
 | Switch drivers, latch, down-shifters | about 12 uW | the rest of the AVDD total |
-| Counter | 0.96 uW | DVDD total |
+| Counter | 1.07 uW | DVDD total, the down-shifters included (power bench at tt) |
 
 ## Comparator
 

@@ -37,17 +37,28 @@ The drawn sampler loads y with 80.9 fF at code 2 and tt against the 45 fF budget
 
 ## Power replay stalled at falling clock edges
 
-The power bench's replay run (the recorded d, clk and rst into the three down-shifters and the 98-cell counter) stopped with "timestep too small" about 3.9 ns into a falling clk edge, as the clk down-shifter's input passed 0.7 V and before clkout had moved. ngspice named node thr0, the first node of the deck. With thr0 grounded it named thr1, the next one, so the Newton failure was not local to that pin, and the step had been cut to 1e-20 s without converging.
+The power bench's replay run (the recorded d, clk and rst into the three down-shifters and the counter) stops with "timestep too small" about 3.9 ns into a falling clk edge. With ngspice's debug output on, the first Newton iteration after the last accepted point gives NaN at every node, which is why ngspice names thr0, the first node of the deck, and why no smaller step gets past it. At that point clk is at 0.77 V and the output of the clk down-shifter's thick-oxide inverter has been kicked 16 mV below ground (tt, 10 ns, 20.504 us). The NaN comes from a device evaluation, since the recorded clk is a plain 5 ns ramp there, but which device gives it is not found.
 
-| Step limit | Thinning | Outcome |
-|---|---|---|
-| 10 ns | 10 mV | stalled at 19.5 us (twice, once with vntol 10 uV) |
-| 5 ns | 10 mV | ran the window in six runs, 347 to 484 s at tt |
-| 5 ns | 20 mV | stalled at 36.5 us |
-| 5 ns | 50 mV | stalled at 13.5 us |
-| 2 ns | 10 mV | stalled at 19.5 us |
+The replay first ran the flow's synthesis, in which the clk down-shifter drove one inverter that clocked all 20 flip-flops. With a kit buffer between them the edges that stalled had passed, so that load was taken for the cause. The replay now runs the routed block, clock tree included, and there the down-shifter drives the tree's root buffer (sg13g2_buf_4) as on silicon. It stalls all the same, so the load was not the cause.
 
-On a short replay with clk from a pulse source, which stalled at 3.5 us, a Newton limit of 40 iterations, KLU in place of Sparse and an XSPICE device in the deck changed nothing, and vntol at 10 uV passed that edge but not 19.5 us in the full replay. The stall needed the clk down-shifter to drive the counter's clock inverter (x59, which drives all 20 flip-flops before clock-tree synthesis). With a kit buffer between them, or with the counter clocked from its own 1.2 V source, the same edges passed. The cause is not found. The bench keeps the one setting that has run through the window (5 ns, 10 mV), and any change to the channel or the counter may move a falling edge onto the stall again.
+| Netlist | Corner | Step limit | Thinning | Outcome |
+|---|---|---|---|---|
+| synthesis | tt | 10 ns | 10 mV | stalled at 19.5 us (twice, once with vntol 10 uV) |
+| synthesis | tt | 5 ns | 10 mV | ran the window in six runs |
+| synthesis | tt | 5 ns | 20 mV | stalled at 36.5 us |
+| synthesis | tt | 5 ns | 50 mV | stalled at 13.5 us |
+| synthesis | tt | 2 ns | 10 mV | stalled at 19.5 us |
+| routed | tt | 10 ns | 10 mV | stalled at 20.504 us (three runs) |
+| routed | tt | 8 ns | 10 mV | stalled at 29.504 us |
+| routed | tt | 5 ns | 10 mV | stalled at 24.504 us |
+| routed | tt | 2 ns | 10 mV | stalled at 29.504 us |
+| routed | tt | 10 ns | 20 mV | stalled at 36.504 us |
+| routed | slow, fast | 10 ns | 10 mV | ran the window |
+| routed | tt, slow, fast | 10 ns | 5 mV | ran the window |
+
+The routed runs were made on 2026-12-25 with `signoff sim signoff/taycap.toml power --corner CORNER`, except the tt runs at 8, 5 and 2 ns and at 5 and 20 mV, which ran the replay deck alone on the recorded levels of the first tt run. The three down-shifters with the clock tree's five buffers and two input buffers alone (the recorded levels, 10 ns) did not stall, and neither did the routed block with clk from a pulse source (20 us).
+
+The bench now keeps the 10 ns step limit of the other benches and thins the recorded levels to 5 mV, the one setting that ran the window at all three corners (README, Power). The cause is not found, so a change to the channel or the counter can move a falling edge onto the stall again.
 
 ## Extracted Cs above 1 % at codes 4 and 5
 
