@@ -18,6 +18,11 @@ brought into CI. Rows P1 to P5 are the findings of the review of that change of 
 (Design review of the architecture, section Review of the changes after the drawn core),
 each with the run or test that now covers it here.
 
+Rows W3, W5 and Y1 to Y3 are faults found in the project after the core joined CI. Rows
+CQ1, CQ2, CQ4 and CQ5 are findings Q1, Q2, Q4 and Q5 of the review of the next change of
+plan (Design review of the architecture, section Review of the changes after the core
+joined CI), renamed here because this table already has a Q1.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 34 8 26 26
@@ -244,6 +249,89 @@ each with the run or test that now covers it here.
        signoff/pending until the layout is repaired.
      - Rows ``sampler_cs_code0_extracted`` to ``sampler_cs_code7_extracted`` and
        ``sampler_cpy_extracted`` in CI.
+   * - W3
+     - z fell to -0.38, -0.81 and -1.95 V at codes 0, 2 and 7 at fast when S3 and S4
+       closed together, and the preamp output rose 1.16 V above AVDD when the StrongARM
+       reset, so junctions on z and on the preamp outputs were forward-biased.
+     - serious
+     - S4 is an 8 um NMOS and the share switch's NMOS 0.5 um, ph2 rises through 300 kohm
+       and ph2b falls only once ph2 is high, so S4 holds z before the S3 PMOS moves y;
+       100 fF MIMs hold the preamp outputs (doc/failures.md).
+     - Rows ``z_undershoot``, ``preamp_kick_inp`` and ``preamp_kick_inm`` of the
+       excursion bench at codes 0, 2 and 7, every corner, in both configurations, and at
+       the six crossings (doc/crossings.md).
+   * - W5
+     - The simulator stalls in the StrongARM's PMOS at trtol above 1, which holds every
+       window at its present cost.
+     - serious
+     - Tried once more after the excursion mends: at trtol 7 the table deck stalled at
+       all three corners and the pair deck at tt and slow, so trtol 1 stays.
+     - The run-time table of the README (the setting in force) and the attempt in
+       doc/failures.md; ``ci_time`` in signoff/pending.
+   * - Y1
+     - The power replay drove the counter's 20-flop clock inverter from the down-shifter's
+       minimum inverter, a load that the routed counter does not present.
+     - minor
+     - ``make rtl`` runs the flow through routing and copies OpenROAD's netlist to
+       build/rtl, so the replay's clk down-shifter drives the clock tree's root buffer and
+       d and rst drive the flow's input buffers. Fill cells, which have no devices, are
+       left out. The replay measures every down-shifter's delay, 2.67 ns at slow against
+       the 50 ns budget. The replay still stalled at other settings, so the diagnosis that
+       blamed that load was wrong (doc/failures.md).
+     - Row ``power`` on the routed netlist (CI at tt; by hand at tt, slow and fast,
+       2026-12-25); tests/test_gates_to_spice.py and tests/test_power.py.
+   * - Y2
+     - In the clean-clone CI of a06a7cc the power bench started last and ran alone for
+       its final 8 minutes while seven cores idled, and up to 17 ngspice runs shared 8
+       cores, as each model corner ran three decks of its own.
+     - minor
+     - signoff starts runs in the order of the locked rows, so neither the power bench
+       nor the model corners can go first. No more ngspice runs start than there are
+       cores: from three cores the core configuration runs on a third of them with the
+       model bench's decks counted in that share, and below three the configurations run
+       one after the other.
+     - The README's run-time table from the clean-clone CI run.
+   * - Y3
+     - The sampler bench's operating point at fast, code 0, needed ngspice's transient
+       fallback: before the first reset S3 joins x, y and the switched-in top plates while
+       S1 and S5 are open, and x floated near vth.
+     - minor
+     - ``.ic v(x)=0`` in the sampler and excursion benches starts them as after a reset.
+     - The sampler rows of both configurations, with no fallback note in the CI run.
+   * - CQ1
+     - 300 core-minutes at a 125 s reference window is 150 minutes on a 2-core machine,
+       past CI's 120-minute limit.
+     - serious
+     - The summed time is also held to 110 core-minutes a core at the machine's own
+       speed, the smaller limit holding. Below three cores the Makefile runs the two
+       configurations one after the other on every core.
+     - ``ci_time`` in signoff/pending with both figures, and the README's run-time table.
+   * - CQ2
+     - A looser truncation bound judged on a few decks leaves most rows unchecked, and the
+       separation at slow sits at its limit.
+     - serious
+     - trtol 7 would be adopted only after a whole clean-clone CI at that setting with
+       every row compared with trtol 1. The decks stalled first, so no such run was made.
+     - doc/failures.md, section trtol 7 after the excursion mends.
+   * - CQ4
+     - The kick on z grows with Cs over z's own capacitance, and the sf crossing is not
+       among the three corners.
+     - serious
+     - The excursion bench runs codes 0, 2 and 7 with a share after a zero decision, in
+       both configurations and at the crossings.
+     - The excursion rows at every corner in both configurations; doc/crossings.md from
+       the run of commit 64d9789 (z at least -107 mV, preamp outputs below AVDD at every
+       crossing).
+   * - CQ5
+     - Starting the longest runs first with three ngspice runs a model corner puts 17 runs
+       on 8 cores, so the power bench and the model corners could time out on a slower
+       machine.
+     - serious
+     - No more ngspice runs than cores, the model bench's decks counted within the core
+       configuration's share; each bench's minutes from its longest measured run in
+       reference windows, times the window here and 2.4.
+     - The clean-clone CI run with its run-time table; the basis beside each minutes value
+       in both configurations.
 
 Changes after review
 --------------------
