@@ -15,37 +15,40 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit a06a7cc with an empty HOME and a copy of the shared folder beside it, on 2026-12-25: 168 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (29 of 29 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 10 of 13 rows met, the three misses on the pending list, the layout fault caught), in 3596 s on 8 cores. Two earlier clean-clone runs of the same benches on 2026-12-25, on a faster machine and from commits that were not kept, gave the same value for every row. **By hand** names its command.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 6c459c3 with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-25: 190 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (32 of 32 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 13 of 16 rows met, the three misses on the pending list, the layout fault caught), in 4193 s on 8 cores. **By hand** names its command.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| Count of 10, 20, 30, 50 pF at tt (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 12, 7, 3, 0 (slow 12, 8, 4, 0; fast 11, 6, 1, 0) | CI, table |
+| Count of 10, 20, 30, 50 pF at tt (Cs 0.75 pF) | 11–13, 6–8, 2–4, 0–1 | 11, 7, 3, 0 (slow 12, 8, 4, 0; fast 11, 6, 1, 0) | CI, table |
 | Largest count rise with Cp, tt / slow / fast | 0 | 0 / 0 / 0 | CI, table |
 | Touch flag errors, threshold 10 (function_typical, function_corners) | 0 | 0 at tt, slow and fast | CI, table |
-| Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.026 / 6.03 / 0.352 mV | CI, table |
-| Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 / 2 / 3 | CI, pair |
-| Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in 15 samples, 3 in one | CI, pair |
+| Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.037 / 8.49 / 0.158 mV | CI, table |
+| Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 / 3 / 3 | CI, pair |
+| Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in every sample | CI, pair |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
-| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.41 / 4.38 / 4.58 mV | CI, offset |
-| Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.21 / 3.31 / 3.11 mV | CI, core offset |
-| Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 3 / 3 / 3 | CI, core pair |
-| Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 239 / 213 / 260 uV rms | CI, noise |
-| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 40.09 uW (39.02 AVDD with bias, 1.067 DVDD) with the routed counter, where CI gave 39.74 uW with the synthesized one; the replay run is fragile (Power, below) | by hand, `signoff sim signoff/taycap.toml power --corner tt`, 2026-12-25 |
-| Down-shift delay at slow, clock tree's root buffer as the clk load | < 50 ns | 2.67 ns (clk falling; rising −0.60 ns), at most 2.67 ns over the three down-shifters | by hand, `signoff sim signoff/taycap.toml power --corner slow`, 2026-12-25 |
-| Cs error at codes 0 to 7, tt | ±1 % | −0.38, −0.31, −0.18, −0.12, −0.08, −0.05, −0.02, +0.01 % | CI, sampler |
-| Cpy at code 2, tt | ≤ 45 fF | 33.6 fF | CI, sampler |
-| Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.12, +0.51, +0.53, +0.63, **+1.08**, **+1.04**, +0.97, +0.97 % (codes 4 and 5 missed, on the pending list) | CI, core sampler |
-| Cpy at code 2, tt, extracted sampler | ≤ 45 fF | **81.1 fF** (missed, on the pending list) | CI, core sampler |
-| y above AVDD / lowest top plate, fast, codes 0, 2, 7 | ≤ 300 mV / ≥ −300 mV | 145 mV / −166 mV | CI, sampler |
-| Largest residual at the end of a phase, slow, codes 0, 2, 7 | ≤ 0.1 % | 4.3e-6 % | CI, sampler |
+| Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.39 / 4.48 / 4.28 mV | CI, offset |
+| Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.22 / 3.33 / 3.12 mV | CI, core offset |
+| Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 2 / 3 / 3 | CI, core pair |
+| Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 98 / 85 / 111 uV rms | CI, noise |
+| Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 43.22 uW (42.15 AVDD with bias, 1.071 DVDD with the routed counter); the replay run is fragile (Power, below) | CI, power |
+| Down-shift delay at slow, clock tree's root buffer as the clk load | < 50 ns | 2.67 ns (clk falling; rising −0.60 ns), at most 2.67 ns over the three down-shifters | by hand, `signoff sim signoff/taycap.toml power --corner slow`, 2026-12-25, before the excursion mends |
+| Lowest z, reset cycle and the shares after it, codes 0, 2, 7, tt / slow / fast | ≥ −300 mV | −92 / −73 / −112 mV | CI, excursion |
+| Highest preamp output above AVDD, codes 0, 2, 7, tt / slow / fast | ≤ 300 mV | −298 / −507 / −81 mV (always below AVDD) | CI, excursion |
+| Lowest z / highest preamp output, extracted sampler and comparator | ≥ −300 mV / ≤ 300 mV | −103 mV / −95 mV | CI, core excursion |
+| Cs error at codes 0 to 7, tt | ±1 % | −0.44, −0.33, −0.20, −0.13, −0.09, −0.05, −0.03, +0.01 % | CI, sampler |
+| Cpy at code 2, tt | ≤ 45 fF | 31.9 fF | CI, sampler |
+| Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.10, +0.48, +0.53, +0.61, **+1.05**, **+1.01**, +0.95, +0.95 % (codes 4 and 5 missed, on the pending list) | CI, core sampler |
+| Cpy at code 2, tt, extracted sampler | ≤ 45 fF | **79.0 fF** (missed, on the pending list) | CI, core sampler |
+| y above AVDD / lowest top plate, fast, codes 0, 2, 7 | ≤ 300 mV / ≥ −300 mV | 145 mV / −174 mV | CI, sampler |
+| Largest residual at the end of a phase, slow, codes 0, 2, 7 | ≤ 0.1 % | 3.3e-5 % | CI, sampler |
 | Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | CI, logic |
 | Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | CI, flow |
 | Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | CI, flow |
 | Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | CI, core model |
 | Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | CI, core model |
-| Drawn cells: DRC, LVS, area | 0 errors, match | no violation and a match for both; sampler 10,220 um2, comparator 968.8 um2 | CI, core |
-| Sampler, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 4.7e-5 %, y ≤ 147 mV, top plates ≥ −170 mV, separation 2 or 3, offset −0.5 mV without mismatch | by hand, `signoff run` of the crossings configuration at commit ac8d312, 2026-12-24 |
+| Drawn cells: DRC, LVS, area | 0 errors, match | no violation and a match for both; sampler 10,218 um2, comparator 1,046 um2 | CI, core |
+| Sampler, excursion, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 3.3e-5 %, y ≤ 147 mV, top plates ≥ −148 mV, z ≥ −107 mV, preamp outputs at least 167 mV below AVDD, separation 2 or 3, offset 0 to 0.001 mV without mismatch | by hand, `make crossings` at commit 64d9789, 2026-12-25 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
 
@@ -123,7 +126,9 @@ The replay also measures each down-shifter's delay, from AVDD/2 at its input to 
 | slow | 33.71 uW | 0.840 uW | 34.55 uW | 8 | 2.67 (−0.60, 2.67) | 2.67 | 204 s | 1015 s | 1220 s |
 | fast | 44.50 uW | 2.767 uW | 47.26 uW | 6 | 2.01 (−1.12, 2.01) | 2.01 | 184 s | 867 s | 1053 s |
 
-The figures come from `signoff sim signoff/taycap.toml power --corner CORNER --out build/signoff/power_CORNER` on 2026-12-25, two corners at a time with other work on the machine, and the times are the script's wall times. Both counters read the same count at every corner. The DVDD power rose from 0.711 uW on the synthesized counter to 1.067 uW at tt, with the clock tree and the pin buffers, and the total from 39.74 to 40.09 uW against the 60 uW limit. The down-shift budget is met with a wide margin. The replay costs about 2.4 times as much as on the synthesized counter (380 s at 5 ns), so the bench at tt takes 7.3 reference windows of this machine (147 s), or about 15 minutes of one core on the reference machine against the 10 that the architecture allows, and its time-out is 40 minutes. A first run at tt and one at slow with the earlier time-out of 20 minutes were stopped by it. The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
+The figures come from `signoff sim signoff/taycap.toml power --corner CORNER --out build/signoff/power_CORNER` on 2026-12-25, two corners at a time with other work on the machine, on the channel before the excursion mends (doc/failures.md), and the times are the script's wall times. Both counters read the same count at every corner. The DVDD power rose from 0.711 uW on the synthesized counter to 1.067 uW at tt, with the clock tree and the pin buffers. The down-shift budget is met with a wide margin.
+
+On the mended channel the CI run gave 43.22 uW at tt (42.15 uW AVDD with bias, 1.071 uW DVDD, count 7, clk_shift_ns 2.28), and so did a run by hand on the merged sources before it. The AVDD power rose by 3.1 uW with the mends, which we have not split by block. The replay costs about 2.4 times as much as on the synthesized counter (380 s at 5 ns), and the bench took 938 s in CI beside seven other runs, 7.3 reference windows of this machine (128 s), or about 15 minutes of one core on the reference machine against the 10 that the architecture allows. Its time-out of 49 minutes is the slowest run by hand (1220 s at slow) times 2.4. A first run at tt and one at slow with the earlier time-out of 20 minutes were stopped by it. The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 AVDD, 0.96 DVDD), and the design estimate was 35 uW.
 
 The replay is still the weak point. At 10 mV thinning it stalled with "timestep too small" about 4 ns into a falling clk edge at tt, at every step limit we tried (10, 8, 5 and 2 ns), and at 20 mV it stalled too, while slow and fast ran at 10 mV (doc/failures.md). The bench keeps the 10 ns step limit of the other benches at 5 mV, the setting that ran at all three corners. A change to the channel or the counter can therefore stop the bench at a stall, with no figure.
 
@@ -171,23 +176,23 @@ The layers are derived as in the kit's DRC deck. The kit's LU.b only flags an N+
 The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`make layout`, which also renders doc/sampler_layout.png and doc/comparator_layout.png through layout/render.py; the PNGs in doc/ are copies of those outputs and the GDS is never committed). The drawing code sits in layout/sampler_cell.py and layout/comparator_cell.py, which layout/core.py calls.
 
 - Sampler: the eight Cs units sit in the 3 x 3 centre of a 5 x 5 MIM array, with unit 1 in the middle, the group of four on the edge middles and the group of two on opposite corners, so every switched group is centred on the array. Unit 0 and a dummy tied to z take the two remaining corners, and a ring of 16 dummies with both plates on avss surrounds them. The switches sit in one row of NMOS and one of PMOS below the array.
-- Comparator: the preamp pair and the StrongARM's input pair are each a cross-coupled quad of half devices, and the PMOS loads and the latch are mirrored about the pair's axis.
+- Comparator: the preamp pair and the StrongARM's input pair are each a cross-coupled quad of half devices, and the PMOS loads and the latch are mirrored about the pair's axis. The two 8 um hold MIMs on the preamp outputs sit mirrored about that axis over the bias and pair rows, with one avss bottom-plate sheet.
 
 | Cell | DRC | LVS | Area | Wiring | Run |
 |---|---|---|---|---|---|
-| sampler | no violation | match, 54 devices, 12 ports | 10,220 um2 | 371.2 fF | DRC, LVS and area from CI; devices, ports and wiring by hand, `make core` steps drc, lvs, pex, 2026-12-24 |
-| comparator | no violation | match, 30 devices, 7 ports | 968.8 um2 | 60.5 fF | as above |
+| sampler | no violation | match, 53 devices, 12 ports | 10,218 um2 | 357.1 fF | CI |
+| comparator | no violation | match, 32 devices, 7 ports | 1,046 um2 | 66.7 fF | CI |
 
-The sampler bench on the extracted sampler at tt, all eight codes (`signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, before the configuration joined CI), gave these Cs errors and Cpy, and the CI run gave the same. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (33.6 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired.
+The sampler bench on the extracted sampler at tt, all eight codes, gave these Cs errors and Cpy in CI. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (31.9 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired. Before the excursion mends the same bench read +1.08 and +1.04 % at codes 4 and 5 and 81.1 fF at code 2; the smaller share switch took about 2 fF off y.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Cs error | +0.12 % | +0.51 % | +0.53 % | +0.63 % | +1.08 % | +1.04 % | +0.97 % | +0.97 % |
-| Cpy | 35.9 fF | 56.9 fF | 81.1 fF | 94.5 fF | 108.5 fF | 112.4 fF | 116.0 fF | 112.2 fF |
+| Cs error | +0.10 % | +0.48 % | +0.53 % | +0.61 % | +1.05 % | +1.01 % | +0.95 % | +0.95 % |
+| Cpy | 33.9 fF | 54.9 fF | 79.0 fF | 92.5 fF | 106.4 fF | 110.3 fF | 113.9 fF | 109.9 fF |
 
-The layout labels the inner nets that the benches probe (y, z and the unit top plates) with text, so that the flat extracted netlist keeps their names.
+The layout labels the inner nets that the benches probe (y, z, the unit top plates, and amp_inp and amp_inm in the comparator) with text, so that the flat extracted netlist keeps their names.
 
-The two layout rule checks gave LU.b worst distances of 6.0 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator.
+The two layout rule checks gave LU.b worst distances of 7.5 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator (CI).
 
 The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler and the layout fault. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (one after the other on fewer than three cores, Run time). `make core` runs the rule checks and the core configuration alone.
 
@@ -233,6 +238,8 @@ We ran the bench by hand on 2026-12-25, on an earlier state of the bench in comm
 
 The model bench of the CI run of a06a7cc gave the same counts, max_count_error, least_separation and code-2 fits at every corner. The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
+The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS. doc/count_tables.md and the plots still come from the runs before the mends.
+
 `make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
 The logic command bench (benches/logic.sh) runs the self-checking bench benches/logic_bench.sv, which drives the model and the counter through windows at several Cp and codes with threshold changes and rst_n pulses and checks each count, touch and ready against its own tally of the model's decisions, and the Icarus reset test benches/logic_reset.sv, which counts unknown output bits after rst_n from unknown, random and reached states.
@@ -247,37 +254,40 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 128 s alone (`make reference`, 2026-12-25), so the budget here is 46.1 minutes and 307 core-minutes, and .ci/run scales its run-time table by 128 s unless REFERENCE_WINDOW_S is set. An earlier `make reference` on the same day, which scaled the CI run of a06a7cc below, gave 147 s (52.9 minutes and 353 core-minutes), and on the machine of the day before the window took 107 s.
 
-The clean-clone CI run of a06a7cc (8 cores, 2026-12-25, nothing else running) is the present figure. Two runs of the same benches the day before, on the faster machine and from commits that were not kept, are given for comparison, each against that machine's budget:
+The clean-clone CI run of 6c459c3 (8 cores, 2026-12-25, nothing else running, signoff started 1.5 minutes in) is the present figure. The earlier runs are given for comparison, each against its own machine's budget:
 
 | Run | Reference window | Budget | Slots (schematic, core) | Wall time | CPU time | ngspice sum from the run logs | Ended (core, schematic) |
 |---|---|---|---|---|---|---|---|
+| 6c459c3, 2026-12-25 | 128 s | 46.1 min, 307 core-min | 5, 3 (one model deck a corner) | 4193 s (69.9 min) | 501 core-min | 501.7 core-min | 67 min, 68 min |
 | a06a7cc, 2026-12-25 | 147 s | 52.9 min, 353 core-min | 8, 3 | 3596 s (59.9 min) | 414 core-min | 739.6 core-min | 51 min, 60 min |
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
 
-Every run is over its budget, by 13 % in wall time and 17 % in CPU time in the run of a06a7cc, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. Scaled by the reference windows, the runs on the two machines agree within 3 % (59.9 minutes at 147 s is 50.9 at 125 s; 43.8 minutes at 107 s is 51.2). In the run of a06a7cc the schematic configuration could take every core and each of the three model corners ran three ngspice runs, so up to 17 runs shared the 8 cores. Each run's deck and log times (scripts/run_times.py, printed by .ci/run) therefore count the time it waited for a core, and the CPU time (the `times` line of .ci/run) is the true sum. The power bench started last, and its replay ran alone on one core for the last nine minutes. The table gives that run by bench.
+The run of 6c459c3 is over its budget by 52 % in wall time and 63 % in CPU time, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. The 110 core-minutes a core (880 here) do not bind on 8 cores, but 501 core-minutes would take about 250 minutes on a machine with 2 cores of this speed. With no more runs than cores, no run waited for a core, so the ngspice sum now equals the CPU time. That CPU time is higher than in the run of a06a7cc, although every run had a core of its own. A window costs 1.4 to 1.5 times as much with eight runs on the machine as alone (184 s a window of the table deck in CI against the 128 s reference window), and the run added the excursion bench (13 core-minutes) and the replay on the routed counter (4 core-minutes more). Each model corner ran one deck at a time and took 47 to 49 minutes, from minute 11 to minutes 58 to 60. The power bench started at minute 50 and ended at minute 66, and both configurations ended within a minute of each other. The table gives that run by bench.
 
 | Configuration | Bench | Runs | Windows | ngspice core-minutes | Seconds a window | Reference windows a window |
 |---|---|---|---|---|---|---|
-| core | model | 36 | 27 | 271.7 | 604 | 4.11 |
-| core | offset | 90 | 0 | 13.2 | | |
-| core | pair | 3 | 6 | 24.3 | 243 | 1.65 |
-| core | sampler | 8 | 0 | 18.8 | | |
-| taycap | faults | 2 | 0 | 2.8 | | |
+| core | excursion | 9 | 0 | 7.7 | | |
+| core | model | 36 | 27 | 142.2 | 316 | 2.47 |
+| core | offset | 90 | 0 | 10.7 | | |
+| core | pair | 3 | 6 | 24.3 | 243 | 1.90 |
+| core | sampler | 8 | 0 | 15.4 | | |
+| taycap | excursion | 9 | 0 | 5.2 | | |
+| taycap | faults | 2 | 0 | 3.6 | | |
 | taycap | noise | 3 | 0 | 0.0 | | |
-| taycap | offset | 90 | 0 | 11.7 | | |
-| taycap | pair | 19 | 38 | 152.6 | 241 | 1.64 |
-| taycap | power | 2 | 1 | 11.5 | 688 | 4.68 |
-| taycap | ripple | 12 | 28 | 138.2 | 296 | 2.01 |
-| taycap | sampler | 14 | 0 | 25.3 | | |
-| taycap | table | 3 | 12 | 69.5 | 348 | 2.37 |
-| all | | 282 | 112 | 739.6 | | |
+| taycap | offset | 90 | 0 | 9.1 | | |
+| taycap | pair | 19 | 38 | 122.4 | 193 | 1.51 |
+| taycap | power | 2 | 1 | 15.6 | 938 | 7.33 |
+| taycap | ripple | 12 | 28 | 85.5 | 183 | 1.43 |
+| taycap | sampler | 14 | 0 | 23.1 | | |
+| taycap | table | 3 | 12 | 36.8 | 184 | 1.44 |
+| all | | 300 | 112 | 501.7 | | |
 
-The model bench's windows count only its scans, so its seconds a window include the share runs. Run one corner at a time (section Model and logic), it took 24.5 to 27.9 core-minutes a corner, about 14 window-runs, against 90.6 here (its 271.7 over three corners). The power bench's window is the channel window plus the replay.
+The model bench's windows count only its scans, so its seconds a window include the share runs. The power bench's window is the channel window plus the replay.
 
 The benches were made cheaper for this without fewer rows, corners, samples or cycles: the ripple bench runs three rippled windows at 10 kHz and one at 100 kHz in place of four at both (36 window-runs down to 28), the offset bench finds the trip by a seven-step search at about 0.3 of the ramp's cost (Comparator offset), the model bench runs both share references of a code in one run of 21.35 us (about 14 window-runs a corner, from 18), and the power bench replays only the down-shifters and the counter. The integration settings are unchanged (Gear order 2, reltol 1e-4, trtol 1): reltol 1e-3 stalled in 24 of 29 rows of a whole CI run, and trtol 2, 3, 4 and 7 stalled in the channel (tool notes, section ngspice).
 
-Even perfectly packed, 414 core-minutes need 52 minutes of 8 cores, about the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s.
+Even perfectly packed, 501 core-minutes need 63 minutes of 8 cores, more than the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s. Once the excursions were mended, trtol 7 was tried again with the kit's model unchanged: the reference window ran (142 s beside ten other runs), but the table deck stalled at all three corners and the pair deck at tt and slow (doc/failures.md, trtol 7 after the excursion mends), so it was not adopted and no clean-clone CI was run at that setting.
 
 Earlier attempts on the window cost, recorded on the 10 pF window of the table deck at tt with three to five other ngspice runs beside it (doc/failures.md has the details):
 
@@ -287,6 +297,7 @@ Earlier attempts on the window cost, recorded on the 10 pF window of the table d
 | 1. Trapezoidal rule, reltol 1e-4, trtol 1 | 232 | Vx at the first six decisions within 0.02 mV of the present settings; stalled at the slow corner (2.532 us, node xchan.xlsd.shifted); at trtol 7 it stalled at tt |
 | 2. Gear order 2, reltol 1e-4, trtol 1 | 306 (slow 294, fast 268) | counted at all three corners; now the benches' setting |
 | 3. Cs bank as binary groups with code buffers, 38 fewer static devices | 504 against 621 for the thermometer bank, three runs side by side | kept; Vx at all 32 decisions within 0.005 mV of the thermometer bank |
+| 4. Gear order 2, trtol 7 and xtrtol 7, after the excursion mends | 142 with ten other runs beside it | the reference window ran; the table deck stalled at tt, slow and fast and the pair deck at tt and slow; not adopted |
 
 Those seconds were measured with other work on the machine and compare only within an attempt. Earlier whole CI runs took 108 minutes (59de4a3, with a 30-minute power run), 4712 s (742f823) and 4103 s (d6fdaeb), each with the schematic configuration alone.
 
@@ -311,6 +322,6 @@ The order is therefore set by the locked limits, which the project cannot change
 | 8 | side by side | 5 | 3 | 1 | 8 |
 | 16 | side by side | 10 | 3 | 2 | 16 |
 
-On 8 cores each model corner thus runs its twelve decks one after another. At tt that took 39.6 minutes on this machine beside other work, with the counts and code-2 fits of the runs above (`MODEL_JOBS=1 signoff sim signoff/core.toml model --corner tt -j 1`, 2026-12-25), so the three model corners, about 40 core-minutes each, set the core configuration's length. The split has not been through a clean-clone CI run yet, so the run of a06a7cc stays the present figure.
+On 8 cores each model corner thus runs its twelve decks one after another. At tt that took 39.6 minutes on this machine beside other work, with the counts and code-2 fits of the runs above (`MODEL_JOBS=1 signoff sim signoff/core.toml model --corner tt -j 1`, 2026-12-25), so the three model corners, about 40 core-minutes each, set the core configuration's length. In the clean-clone CI run of 6c459c3 they took 47 to 49 minutes each, and the two configurations ended at minutes 67 and 68.
 
 Each bench's minutes, the time-out of one run, are its longest measured run in reference windows, times the 128 s of this machine and 2.4 for a machine that much slower, with the basis beside each value in the configurations. Most runs are from the CI run of a06a7cc, where they also waited for a core.

@@ -42,36 +42,39 @@ The count is the number of one-decisions in cycles 1 to 32 of the window, which 
 
 Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
 
-- CI: `.ci/run` on a clean clone of commit a06a7cc, 2026-12-25 (two earlier runs of the same benches that day, from commits that were not kept, gave the same values), both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
-- hand-sch: `signoff sim signoff/taycap.toml BENCH` at the present circuit, 2026-12-24, Gear order 2.
-- model-run: `signoff sim layout/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`), with share references of 4 and 8 times Cs and the offset ramp. The count tables and plots below come from these runs.
+- CI: `.ci/run` on a clean clone of commit 6c459c3, 2026-12-25, both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
+- hand-sch: `signoff sim signoff/taycap.toml BENCH` at the circuit before the excursion mends, 2026-12-24, Gear order 2.
+- model-run: `signoff sim signoff/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`, whose configuration was then named layout/core.toml), with share references of 4 and 8 times Cs and the offset ramp, on the circuit before the excursion mends. The count tables and plots below come from these runs.
 
 | Figure | Limit | tt | slow | fast | Kind, run |
 |---|---|---|---|---|---|
-| Count at 10 / 20 / 30 / 50 pF, code 2 | within 1 of 12 / 7 / 3 / 0 at tt | 12 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | schematic, CI |
-| Count at 10 / 20 / 30 / 50 pF, code 2 | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | extracted, model-run |
-| The same, model | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | model, model-run |
-| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, CI (model-run gave the same) |
-| Separation of 15 and 21 pF | at least 2 | 2 | 2 | 3 | schematic, CI |
-| Separation of 15 and 21 pF | at least 2 | 3 | 3 | 3 | extracted, CI |
-| Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in 15, 3 in one | | | schematic, CI |
-| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, CI and model-run |
+| Count at 10 / 20 / 30 / 50 pF, code 2 | within 1 of 12 / 7 / 3 / 0 at tt | 11 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | schematic, CI |
+| Count at 10 / 20 / 30 / 50 pF, code 2 | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | extracted, CI (model bench scans) |
+| The same, model | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | model, CI |
+| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, CI |
+| Separation of 15 and 21 pF | at least 2 | 2 | 3 | 3 | schematic, CI |
+| Separation of 15 and 21 pF | at least 2 | 2 | 3 | 3 | extracted, CI |
+| Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in every sample | | | schematic, CI |
+| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, CI |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
-| Comparator offset sigma, 30 samples | at most 10 mV | 4.41 mV | 4.38 mV | 4.58 mV | schematic, CI |
-| Comparator offset sigma, 30 samples | at most 10 mV | 3.21 mV | 3.31 mV | 3.11 mV | extracted, CI |
-| Comparator offset, no mismatch | | -2.5 mV | -2.5 mV | -2.5 mV | extracted, CI (1 mV search) |
-| Cs at code 2 | 0.75 pF within 1 % at tt | 0.7486 pF | 0.8237 pF | 0.6749 pF | schematic, CI (tt), hand-sch |
-| Cs at code 2 | | 0.7540 pF | 0.8278 pF | 0.6797 pF | extracted, CI (model bench fit) |
-| Cs error at codes 0 to 7 | within 1 % at tt | +0.12, +0.51, +0.53, +0.63, +1.08, +1.04, +0.97, +0.97 % | | | extracted, CI (sampler bench; codes 4 and 5 missed) |
-| Cpy at code 2 | at most 45 fF at tt | 33.6 fF | 34.6 fF | 32.5 fF | schematic, CI and hand-sch |
-| Cpy at code 2 | at most 45 fF at tt | 81.1 fF | 81.8 fF | 81.2 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast; missed) |
-| Cpx at code 2, all of x but the panel | 200 fF budget | 65.1 fF | 65.1 fF | 64.0 fF | extracted, CI (model bench fit) |
-| Power, 20 pF, code 2 | at most 60 uW at tt | 40.09 uW | 34.55 uW | 47.26 uW | schematic with the routed counter, by hand (two-run power bench) |
-| Down-shift delay, largest of the three down-shifters | under 50 ns at slow | 2.28 ns | 2.67 ns | 2.01 ns | schematic with the routed counter, by hand (power bench) |
+| Comparator offset sigma, 30 samples | at most 10 mV | 4.39 mV | 4.48 mV | 4.28 mV | schematic, CI |
+| Comparator offset sigma, 30 samples | at most 10 mV | 3.22 mV | 3.33 mV | 3.12 mV | extracted, CI |
+| Comparator offset, no mismatch | | -1.5 mV | -1.5 mV | -1.5 mV | extracted, CI (model bench, 1 mV search) |
+| Lowest z, reset cycle and the shares after it, codes 0, 2, 7 | at least -300 mV | -92 mV | -73 mV | -112 mV | schematic, CI |
+| Lowest z, as above | at least -300 mV | | | -103 mV (worst corner) | extracted, CI |
+| Highest preamp output above AVDD, codes 0, 2, 7 | at most 300 mV | -298 mV | -507 mV | -81 mV | schematic, CI |
+| Highest preamp output above AVDD, as above | at most 300 mV | | | -95 mV (worst corner) | extracted, CI |
+| Cs at code 2 | 0.75 pF within 1 % at tt | 0.7485 pF (-0.20 %) | | | schematic, CI |
+| Cs at code 2 | | 0.7530 pF | 0.8268 pF | 0.6788 pF | extracted, CI (model bench fit) |
+| Cs error at codes 0 to 7 | within 1 % at tt | +0.10, +0.48, +0.53, +0.61, +1.05, +1.01, +0.95, +0.95 % | | | extracted, CI (sampler bench; codes 4 and 5 missed) |
+| Cpy at code 2 | at most 45 fF at tt | 31.9 fF | | | schematic, CI |
+| Cpy at code 2 | at most 45 fF at tt | 79.0 fF | 80.9 fF | 79.8 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast; missed) |
+| Cpx at code 2, all of x but the panel | 200 fF budget | 60.7 fF | 60.6 fF | 59.8 fF | extracted, CI (model bench fit) |
+| Power, 20 pF, code 2 | at most 60 uW at tt | 43.22 uW | | | schematic, CI (two-run power bench, routed counter) |
 
-The core configuration (signoff/core.toml) now runs in CI, so every extracted row above is judged on each landing. The extracted Cpy misses its budget, and so does the Cs of codes 4 and 5, until the sampler's top-plate routes are redrawn (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
+The core configuration (signoff/core.toml) runs in CI, so every extracted row above is judged on each landing. The extracted Cpy misses its budget, and so does the Cs of codes 4 and 5, until the sampler's top-plate routes are redrawn (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
 
-The extracted comparator's offset sigma (3.21 / 3.31 / 3.11 mV) lies below the schematic's (4.41 / 4.38 / 4.58 mV) by 1.20, 1.07 and 1.47 mV. A sigma from 30 samples has a standard error of about sigma/sqrt(58), so the difference of two such sigmas has one of about 0.72 mV, and the differences are 1.7, 1.5 and 2.0 of those. At tt and slow the two sigmas therefore lie within the spread of two 30-sample estimates, and at fast the difference sits at its edge. The three corners draw the same mismatch samples, so they are not three independent checks. By the kit's mismatch formula a two-finger device and its two drawn halves give the same sigma, so no cause in the layout is shown.
+The extracted comparator's offset sigma (3.22 / 3.33 / 3.12 mV) lies below the schematic's (4.39 / 4.48 / 4.28 mV) by 1.17, 1.15 and 1.16 mV (CI). A sigma from 30 samples has a standard error of about sigma/sqrt(58), so the difference of two such sigmas has one of about 0.72 mV, and the differences are 1.6 of those at each corner, within the spread of two 30-sample estimates. The three corners draw the same mismatch samples, so they are not three independent checks. By the kit's mismatch formula a two-finger device and its two drawn halves give the same sigma, so no cause in the layout is shown.
 
 The count tables for every code and Cp, at every corner, are in doc/count_tables.md (generated by scripts/count_tables.py from model-run). Each corner has three tables: ideal (nominal Cs, no parasitics, no offset), with the extracted parasitics, and with each code's Cs error and the offset.
 
@@ -81,7 +84,7 @@ The plot shows the model's count for codes 0, 2, 4 and 7 and the transistor coun
 
 ## Power
 
-The power bench measures one 20 pF window at code 2 in two runs. The channel's window with the counter in Icarus gives the AVDD power, 39.02 uW with the 2 uA bias. Its d, clk and rst at the down-shifters' inputs are then replayed through 1 kohm into the three down-shifters and the routed 141-cell counter, clock tree included, which gives all the DVDD power, 1.067 uW. The total is 40.09 uW at tt against the 60 uW limit (`signoff sim signoff/taycap.toml power --corner tt`, 2026-12-25). With the flow's synthesis in place of the routed block, CI gave 39.74 uW (0.711 uW DVDD). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 and 0.96 uW).
+The power bench measures one 20 pF window at code 2 in two runs. The channel's window with the counter in Icarus gives the AVDD power, 42.15 uW with the 2 uA bias. Its d, clk and rst at the down-shifters' inputs are then replayed through 1 kohm into the three down-shifters and the routed 141-cell counter, clock tree included, which gives all the DVDD power, 1.071 uW. The total is 43.22 uW at tt against the 60 uW limit (CI). Before the excursion mends the same bench gave 40.09 uW (39.02 and 1.067 uW, `signoff sim signoff/taycap.toml power --corner tt`, 2026-12-25), and with the flow's synthesis in place of the routed block the CI run of a06a7cc gave 39.74 uW (0.711 uW DVDD). The earlier whole-channel deck with the 109-cell counter gave 40.3 uW by hand (39.4 and 0.96 uW).
 
 Only the two supply totals are simulated. The split below is an estimate from the bias currents and the charge moved each cycle, at 3.3 V and 1 MHz.
 
@@ -96,18 +99,20 @@ Only the two supply totals are simulated. The split below is an estimate from th
 
 ## Comparator
 
-The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.40, 4.37 and 4.64 mV at tt, slow and fast (CI), against 10 mV. Without mismatch the schematic trips between -1 and 0 mV at all six crossings (doc/crossings.md), and the extracted comparator between -3 and -2 mV at tt, slow and fast (model-run), so the drawn comparator adds about 2 mV of systematic offset. Its sigma over mismatch has not been run on the extracted netlist.
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.39, 4.48 and 4.28 mV at tt, slow and fast (CI), against 10 mV, and the extracted comparator's is 3.22, 3.33 and 3.12 mV (CI). Without mismatch the schematic trips within 0.001 mV of vth at all six crossings (doc/crossings.md, run of 64d9789), and the extracted comparator 1.5 mV below it at tt, slow and fast (model bench, CI), so the drawn comparator adds about 1.5 mV of systematic offset, against the 1 mV of its budget (signoff/pending).
+
+Each preamp output carries a 100 fF MIM to avss, which takes the charge that the StrongARM's reset kicks back through its input devices. Without them the outputs rose up to 1.16 V above AVDD at fast, and with them they stay below AVDD at every corner and code (excursion bench, CI).
 
 ![Offset histogram](offset_histogram.png)
 
-The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (benches/noise.sp) holds the latch in reset and refers the preamplifier's output noise to its input by its gain of 7.06. It gives 239, 213 and 260 uV rms at tt, slow and fast (stretch row comparator_noise_estimate, CI). The latch's own noise and the sampling are not in this figure. A decision therefore flips at random only when Vx lies within about 1 mV (four sigma) of the trip point. The least margin of Vx from vth in the table bench was 0.026 mV at tt (CI), so a count may differ by one from window to window at a Cp that sits on a count step.
+The input-referred noise is an estimate from .noise, because ngspice has no periodic noise analysis. The noise bench (benches/noise.sp) holds the latch in reset and refers the preamplifier's output noise to its input by its gain of 7.06. It gives 98, 85 and 111 uV rms at tt, slow and fast (stretch row comparator_noise_estimate, CI), where the preamp outputs carried no hold capacitors before the excursion mends and the same bench gave 239, 213 and 260 uV rms (CI of a06a7cc), because the 100 fF MIMs narrow the preamp's noise bandwidth. The latch's own noise and the sampling are not in this figure. A decision therefore flips at random only when Vx lies within about 1 mV (four sigma) of the trip point. The least margin of Vx from vth in the table bench was 0.037 mV at tt (CI), so a count may differ by one from window to window at a Cp that sits on a count step.
 
 ## Area
 
 | Block | Area | Run |
 |---|---|---|
-| Sampler (Cs bank, switches, reset) | 10,220 um2 | drawn, `make core` steps by hand |
-| Comparator | 968.8 um2 | drawn, as above |
+| Sampler (Cs bank, switches, reset) | 10,218 um2 | drawn, CI |
+| Comparator | 1,046 um2 | drawn, CI |
 | Window counter | 12,541 um2 die, 1,778 um2 of cells | the flow run by hand (`make flow`, 2026-12-24) |
 
 The selector, phase generator and down-shifters are not drawn.
@@ -123,13 +128,15 @@ We moved the channel from 3.3 V, 0.35 um to SG13G2's thick-oxide devices on AVDD
 | Case | Cs | Cpy | Cpx | Gp1 | Gp2 | Gp3 |
 |---|---|---|---|---|---|---|
 | 0.35 um estimate (thesis, section 4.1) | 0.75 pF | 50 fF | 200 fF | 0.03810 | 0.03571 | 0.96190 |
-| SG13G2 extracted, tt | 0.7546 pF | 80.9 fF | 67.6 fF | 0.03997 | 0.03610 | 0.96003 |
-| SG13G2 extracted, slow | 0.8283 pF | 81.1 fF | 67.2 fF | 0.04335 | 0.03949 | 0.95665 |
-| SG13G2 extracted, fast | 0.6800 pF | 80.7 fF | 63.5 fF | 0.03653 | 0.03265 | 0.96347 |
+| SG13G2 extracted, tt | 0.7530 pF | 80.5 fF | 60.7 fF | 0.03989 | 0.03604 | 0.96011 |
+| SG13G2 extracted, slow | 0.8268 pF | 80.9 fF | 60.6 fF | 0.04329 | 0.03943 | 0.95671 |
+| SG13G2 extracted, fast | 0.6788 pF | 79.8 fF | 59.8 fF | 0.03644 | 0.03261 | 0.96356 |
 
-- **MIM density.** The MIM gives 1.5 fF/um2 plus 0.04 fF/um of edge, so a 250 fF unit is 12.86 um square (the 0.35 um design used 125 fF units). The MIM corner moves every unit together by about 10 % (+10.4 % at slow, -9.3 % at fast, extracted), so Gp1 and Gp2 move by 8 to 9 % between the corners, while Gp3 moves by 0.7 %. This sets the corner spread of the count table (13/9/5 at slow against 12/7/2 at fast for 10/20/30 pF). Matching is left to the common-centroid array.
-- **Thick-oxide thresholds.** sg13_hv devices pass mid-rail poorly at slow and cold, so every switch is a transmission gate sized for its time constant at slow: the selector's TG stays under 2.5 kohm at 2 V, S5 is 0.25 kohm, and S1's PMOS is 0.73 kohm near the supply. The wider switches add diffusion to x and y. On x the selector, S3, S5 and the preamp gate add up to 67.6 fF, a third of the 0.35 um estimate, so Gp3 is lower by 0.0019. The down-shifter runs a thick-oxide inverter from DVDD, whose PMOS turns on only once the input falls below DVDD less its threshold, so its input trips near 0.5 V.
-- **Charge injection.** The Cpy and Cpx above are fitted from charge shares, so they include the charge that the switches inject at each edge as far as it moves with AVDD - Vx. We did not separate injection from static capacitance. The extracted Cpy (80.9 fF) is 47 fF above the schematic's 33.6 fF, mostly wiring on y, and it sets Gp1 - Gp2 to 0.0039 against 0.0024 in the 0.35 um estimate. Cpy counts about twice as hard as Cs, because y is charged to AVDD in every cycle, so the extracted counts at tt sit one or two above the ideal ones from 10 to 35 pF.
+The SG13G2 rows are the model bench's fits at code 2 in CI, with Gp1 to Gp3 worked out at 20 pF.
+
+- **MIM density.** The MIM gives 1.5 fF/um2 plus 0.04 fF/um of edge, so a 250 fF unit is 12.86 um square (the 0.35 um design used 125 fF units). The MIM corner moves every unit together by about 10 % (+10.2 % at slow, -9.5 % at fast, extracted), so Gp1 and Gp2 move by 8 to 9 % between the corners, while Gp3 moves by 0.7 %. This sets the corner spread of the count table (13/9/5 at slow against 12/7/2 at fast for 10/20/30 pF). Matching is left to the common-centroid array.
+- **Thick-oxide thresholds.** sg13_hv devices pass mid-rail poorly at slow and cold, so every switch is a transmission gate sized for its time constant at slow: the selector's TG stays under 2.5 kohm at 2 V, S5 is 0.25 kohm, and S1's PMOS is 0.73 kohm near the supply. The wider switches add diffusion to x and y. On x the selector, S3, S5 and the preamp gate add up to 60.7 fF, under a third of the 0.35 um estimate, so Gp3 is lower by 0.0018. The down-shifter runs a thick-oxide inverter from DVDD, whose PMOS turns on only once the input falls below DVDD less its threshold, so its input trips near 0.5 V.
+- **Charge injection.** The Cpy and Cpx above are fitted from charge shares, so they include the charge that the switches inject at each edge as far as it moves with AVDD - Vx. We did not separate injection from static capacitance. The extracted Cpy (80.5 fF) is 49 fF above the schematic's 31.9 fF, mostly wiring on y, and it sets Gp1 - Gp2 to 0.0039 against 0.0024 in the 0.35 um estimate. Cpy counts about twice as hard as Cs, because y is charged to AVDD in every cycle, so the extracted counts at tt sit one or two above the ideal ones from 10 to 35 pF.
 
 ## Devices
 
@@ -139,12 +146,15 @@ We moved the channel from 3.3 V, 0.35 um to SG13G2's thick-oxide devices on AVDD
 | Select switches | TG, 0.5 um NMOS and PMOS | one 250 fF unit each; near minimum to keep Cpy low |
 | Park NMOS | 2 um, two fingers | holds an unselected top plate against the z edges |
 | S1 | TG, 8 um PMOS | 0.73 kohm at slow near the supply; stronger than the bottom-plate path so y is never kicked above AVDD |
-| S2, S4 | TG, 1.5 um PMOS, 0.5 um NMOS | 3.7 kohm at slow; the bottom-plate edge stays slow |
-| S3 | TG, 2 um, two fingers | under 5 kohm over the x range at slow |
+| S2 | TG, 1.5 um PMOS, 0.5 um NMOS | 3.7 kohm at slow; the bottom-plate edge stays slow |
+| S3 | TG, 0.5 um NMOS and 2 um PMOS (two fingers) | the small NMOS limits the current that S4 must sink while y falls; the PMOS closes once S4 holds z and settles y at slow |
+| S4 | NMOS, 8 um, four fingers | 16 times the S3 NMOS, so z stays within 0.3 V of ground when y falls from AVDD |
+| ph2 pull-up | 300 kohm rhigh in the ph2 driver | ph2 rises in about 10 ns, so z falls slowly after a one-decision and the parked top plates stay near ground |
 | S5 | NMOS, 5 um, two fingers | 0.25 kohm at slow; discharges a 50 pF panel from 2 V in cycle 0 |
 | Selector | TG, 2.5 um NMOS and 4 um PMOS, two fingers | under 2.5 kohm at 2 V, with S5 under 2 kohm at slow |
 | Input pair | sg13_hv NMOS 8/1 um, two fingers | 8 um2 for 3.5 mV of pair offset |
 | Loads | PMOS diodes 1/4 um | low gm for a gain near 7; 4 um2 for 0.5 mV |
+| Hold capacitors | cap_cmim 8 um square, about 100 fF, on each preamp output | take the charge that the StrongARM's reset kicks back, so the outputs stay below AVDD |
 | Tail | two 2/2 um NMOS copies of the bias diode | 4 uA from the 2 uA input, a clean 1:2 ratio |
 | StrongARM inputs | NMOS 4/0.5 um | holds the latch offset near 10 mV before the preamp gain |
 | Down-shifter | HV inverter on DVDD, then an LV inverter | the input swings to AVDD; under 50 ns at 1.08 V, ss, -40 C |
