@@ -238,7 +238,7 @@ We ran the bench by hand on 2026-12-25, on an earlier state of the bench in comm
 
 The model bench of the CI run of a06a7cc gave the same counts, max_count_error, least_separation and code-2 fits at every corner. The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
-The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS. doc/count_tables.md and the plots still come from the runs before the mends.
+The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner but 15 pF at tt (10 against 11), with the model agreeing at each, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS. doc/count_tables.md and the plots still come from the runs before the mends.
 
 `make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
