@@ -54,9 +54,9 @@ xph2_nor_pb ph2_set_n ph1_busy ph2_stack avdd sg13_hv_pmos w=1.2u l=0.4u
 xph2_nor_na ph2_set_n clock avss avss sg13_hv_nmos w=0.3u l=0.45u
 xph2_nor_nb ph2_set_n ph1_busy avss avss sg13_hv_nmos w=0.3u l=0.45u
 xph2b_pa ph2b ph2_set_n avdd avdd sg13_hv_pmos w=1u l=0.4u      $ 40 fF of TG gates and wire
-xph2b_pb ph2b ph2 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xph2b_na ph2b ph2_set_n ph2b_stack avss sg13_hv_nmos w=1u l=0.45u
-xph2b_nb ph2b_stack ph2 avss avss sg13_hv_nmos w=1u l=0.45u
+xph2b_pb ph2b ph2 avdd avdd sg13_hv_pmos w=1u l=0.4u       $ matched to xph2b_pa
+xph2b_na ph2b ph2_set_n ph2b_stack avss sg13_hv_nmos w=1u l=0.45u   $ stacked, twice the old 0.5 um inverter NMOS
+xph2b_nb ph2b_stack ph2 avss avss sg13_hv_nmos w=1u l=0.45u   $ matched to xph2b_na
 xph2_mid_p ph2_mid ph2_set_n avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 xph2_mid_n ph2_mid ph2_set_n avss avss sg13_hv_nmos w=0.3u l=0.45u
 xph2_p ph2_pull ph2_mid avdd avdd sg13_hv_pmos w=1u l=0.4u
