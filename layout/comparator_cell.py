@@ -158,6 +158,19 @@ class Drawer:
         edge = device.top if y > device.top else device.bottom
         self.box(METAL1, x - 0.08, edge, x + 0.08, y)
 
+    def dummy(self, width, length, x0, y0, strap):
+        """NMOS with gate, source and drain tied below it to a Metal1 strap down to the rail."""
+        device = self.mos("n", width, length, x0, y0)
+        bar = y0 - 0.35
+        centre = device.gate()
+        self.box(GATPOLY, centre - length / 2, y0, centre + length / 2, bar - 0.15)
+        self.square(CONT, centre, bar, 0.08)
+        for index in (0, 1):
+            self.join(device, index, bar)
+        self.box(METAL1, min(strap, device.stripe(0)) - 0.08, bar - 0.13,
+                 max(strap, device.stripe(1)) + 0.08, bar + 0.13)
+        return device
+
     def port(self, name, metal, x, y):
         spec = {1: METAL1, 2: METAL2, 3: METAL3}[metal]
         pin = (spec[0], PIN_PURPOSE)
@@ -187,9 +200,9 @@ def draw_comparator(layout):
     ntap_bottom = 25.3
     c0, c1, c2, c3 = 18.65, 18.65 + TRACK, 18.65 + 2 * TRACK, 18.65 + 3 * TRACK
     p2, p1, p0 = c3 + TRACK, c3 + 2 * TRACK, c3 + 3 * TRACK
-    # set_n and reset_n tracks flank the one that carries amp_inp and q, so both see it alike
-    set_track, shared_track, reset_track = c0, c1, c2
-    clock_track = p1    # between set_n and reset_n, so both see the same clock coupling
+    # set_n and reset_n share the middle two tracks, between q below and q_n above
+    q_track, set_track, reset_track, q_n_track = c0, c1, c2, c3
+    clock_track = p1
     pmos_bottom = 22.0
     pk0, pk1 = 24.45, 24.45 + TRACK
 
@@ -233,6 +246,13 @@ def draw_comparator(layout):
     pair_m_a = draw.mos("n", 4, 1, x1 + 0.4, r2)
     pair_m_b = draw.mos("n", 4, 1, x1 - 2.08, r3)
     pair_p_b = draw.mos("n", 4, 1, x1 + 0.4, r3)
+
+    # Dummies close both rows. Their straps run down to the substrate tie outside the bias row.
+    for row in (r2, r3):
+        draw.dummy(4, 1, x1 - 4.56, row, x1 - 5.2)
+        draw.dummy(4, 1, x1 + 2.88, row, x1 + 5.2)
+    draw.box(METAL1, x1 - 5.28, rail_bottom, x1 - 5.12, r3 - 0.35)
+    draw.box(METAL1, x1 + 5.12, rail_bottom, x1 + 5.28, r3 - 0.35)
 
     r2_tail, r2_amp = r2 - FIRST_TRACK, r2 - FIRST_TRACK - TRACK
     draw.drain(pair_p_a, 1, r2_tail)
@@ -282,9 +302,9 @@ def draw_comparator(layout):
                                         0.8, 0.3, x1 - 0.8, x1 + 0.3)
 
     # STRONGARM CLOCK
-    # The clock and latch_tail risers keep at least 1.2 um from the mid_reset and mid_set risers,
-    # which run beside them for most of the cell height.
-    clock_riser, tail_riser = x2 - 4.2, x2 + 3.7
+    # The clock and latch_tail risers come in mirrored pairs about the latch's axis, at least
+    # 1.2 um from the mid_reset and mid_set risers that run beside them.
+    clock_risers, tail_risers = (x2 - 4.2, x2 + 4.2), (x2 - 3.7, x2 + 3.7)
     # Two fingers of 2 um keep the clock track well below the mid_set and mid_reset tracks.
     s1 = 1.9
     clock = draw.mos("n", 4, 0.45, x2 - 0.98, s1, fingers=2)
@@ -292,10 +312,10 @@ def draw_comparator(layout):
     draw.join(clock, 2, rail_bottom)
     s1_tail, s1_gate = s1 - FIRST_TRACK, clock.top + FIRST_TRACK
     draw.drain(clock, 1, s1_tail)
-    draw.m2(s1_tail, clock.stripe(1), tail_riser)
+    draw.m2(s1_tail, *tail_risers)
     draw.gate(clock, s1_gate, finger=0)
     draw.gate(clock, s1_gate, finger=1)
-    draw.m2(s1_gate, clock_riser, clock.gate(1))
+    draw.m2(s1_gate, *clock_risers)
 
     # STRONGARM INPUT PAIR
     s2, s3 = 8.4, 12.75
@@ -304,18 +324,25 @@ def draw_comparator(layout):
     input_r_b = draw.mos("n", 2, 0.5, x2 - 1.48, s3)
     input_s_b = draw.mos("n", 2, 0.5, x2 + 0.3, s3)
 
+    # dummies, strapped to the rail
+    for row in (s2, s3):
+        draw.dummy(2, 0.5, x2 - 3.26, row, x2 - 3.55)
+        draw.dummy(2, 0.5, x2 + 2.08, row, x2 + 3.55)
+    draw.box(METAL1, x2 - 3.63, rail_bottom, x2 - 3.47, s3 - 0.35)
+    draw.box(METAL1, x2 + 3.47, rail_bottom, x2 + 3.63, s3 - 0.35)
+
     # latch_tail runs between mid_set and mid_reset over the full length of both
     s2_mid_set, s2_tail, s2_mid_reset = (s2 - FIRST_TRACK - k * TRACK for k in range(3))
     draw.drain(input_s_a, 1, s2_tail)
     draw.drain(input_r_a, 0, s2_tail)
-    draw.m2(s2_tail, x2 - 2.8, tail_riser)
+    draw.m2(s2_tail, *tail_risers)
     draw.drain(input_s_a, 0, s2_mid_set)
     draw.m2(s2_mid_set, input_s_a.stripe(0), x2 + 2.5)
     draw.drain(input_r_a, 1, s2_mid_reset)
     draw.m2(s2_mid_reset, x2 - 2.5, input_r_a.stripe(1))
 
     amp_inm_low, amp_inp_low = quad_channel(x2, (input_s_a, input_r_a), (input_r_b, input_s_b),
-                                            0.75, 0.25, x2 - 1.9, x2 + 1.9)
+                                            0.75, 0.25, x2 - 0.75, x2 + 0.25)
 
     # STRONGARM CROSS-COUPLED NMOS
     # Their sources share stripes with the upper input row, joined by plain Metal1.
@@ -328,8 +355,9 @@ def draw_comparator(layout):
     s3_tail, s3_mid = s3 + 2 + FIRST_TRACK, s3 + 2 + FIRST_TRACK + TRACK
     draw.drain(input_r_b, 1, s3_tail)
     draw.drain(input_s_b, 0, s3_tail)
-    draw.m2(s3_tail, x2 - 2.8, tail_riser)
-    draw.m3(tail_riser, s1_tail, s2_tail, s3_tail)
+    draw.m2(s3_tail, *tail_risers)
+    for riser in tail_risers:
+        draw.m3(riser, s1_tail, s2_tail, s3_tail)
 
     for x in (input_r_b.stripe(0), input_s_b.stripe(1)):
         draw.box(METAL1, x - 0.105, s3_mid - 0.145, x + 0.105, s3_mid + 0.145)
@@ -337,8 +365,8 @@ def draw_comparator(layout):
     draw.m2(s3_mid, x2 - 2.5, input_r_b.stripe(0))
     draw.m2(s3_mid, input_s_b.stripe(1), x2 + 2.5)
 
-    draw.drain(cross_ns, 0, c0)
-    draw.gate(cross_nr, c0)
+    draw.drain(cross_ns, 0, set_track)
+    draw.gate(cross_nr, set_track)
     draw.drain(cross_nr, 1, reset_track)
     draw.gate(cross_ns, reset_track)
 
@@ -365,7 +393,10 @@ def draw_comparator(layout):
     draw.drain(precharge_ms, 0, pk1)
     draw.m2(pk1, x2 + 2.5, precharge_ms.stripe(0))
 
+    # The set_n gate runs on past its contact, so that it crosses the clock track as the
+    # reset_n gate does.
     draw.gate(cross_pr, p0)
+    draw.box(GATPOLY, cross_pr.gate() - 0.2, p0, cross_pr.gate() + 0.2, p2 - 0.15)
     draw.m2(p0, cross_pr.gate(), x2 + 1.4)
     draw.gate(cross_ps, p2)
     draw.m2(p2, x2 - 1.4, cross_ps.gate())
@@ -373,10 +404,11 @@ def draw_comparator(layout):
         draw.gate(device, clock_track)
     draw.m2(clock_track, precharge_mr.gate(), precharge_ms.gate())
 
-    draw.m3(clock_riser, s1_gate, clock_track)
+    for riser in clock_risers:
+        draw.m3(riser, s1_gate, clock_track)
     draw.m3(x2 - 2.5, s2_mid_reset, s3_mid, pk1)
     draw.m3(x2 + 2.5, s2_mid_set, s3_mid, pk1)
-    draw.m3(x2 + 1.4, c0, p0, pk0)
+    draw.m3(x2 + 1.4, set_track, p0, pk0)
     draw.m3(x2 - 1.4, reset_track, p2, pk0)
 
     # PREAMPLIFIER LOADS
@@ -394,13 +426,16 @@ def draw_comparator(layout):
     draw.m2(p0, x1 + 2.6, x1 + 3.3)
 
     # PREAMPLIFIER OUTPUTS
-    draw.m2(shared_track, x1 - 2.6, x2 + 1.9)
-    # amp_inm starts at the left riser's x to match the length of amp_inp's track
-    draw.m2(c0, x1 - 2.6, x2 - 1.9)
-    draw.m3(x1 - 2.6, r2_amp, r3_amp_p, shared_track, p0, pk0)
-    draw.m3(x1 + 2.6, r2_amp, r3_amp_m, c0, p0, pk0)
-    draw.m3(x2 - 1.9, amp_inm_low, c0)
-    draw.m3(x2 + 1.9, amp_inp_low, shared_track)
+    # Both outputs run to the latch's gate channel on two neighbouring tracks, away from set_n
+    # and reset_n, and amp_inp jogs over amp_inm's riser to reach its track. Both tracks run on
+    # past the mid_set riser, so that each crosses both mid risers.
+    amp_inp_jog, amp_end = x1 + 3.7, x2 + 2.8
+    draw.m2(r3_amp_p, pair_p_b.stripe(1), amp_inp_jog)
+    draw.m2(amp_inm_low, x1 + 2.6, amp_end)
+    draw.m2(amp_inp_low, amp_inp_jog, amp_end)
+    draw.m3(x1 - 2.6, r2_amp, r3_amp_p, p0, pk0)
+    draw.m3(x1 + 2.6, r2_amp, amp_inm_low, r3_amp_m, p0, pk0)
+    draw.m3(amp_inp_jog, amp_inp_low, r3_amp_p)
 
     # HOLD CAPACITORS
     # The two MIMs are mirrored about the pair's axis, over the bias and pair rows. Their Metal5
@@ -455,7 +490,7 @@ def draw_comparator(layout):
                           (predrive_p, 0), (drive_p, 0), (drive_p, 2)):
         draw.join(device, index, rail_top)
 
-    n0, n1, n2 = (min(d.bottom for d in nmos) - FIRST_TRACK - k * TRACK for k in range(3))
+    n0, n1 = (min(d.bottom for d in nmos) - FIRST_TRACK - k * TRACK for k in range(2))
     draw.drain(set_n, 1, n0)
     draw.drain(set_nq, 0, n0)
     draw.m2(n0, set_n.stripe(1), set_nq.stripe(0))
@@ -463,19 +498,20 @@ def draw_comparator(layout):
     draw.drain(reset_n, 0, n0)
     draw.m2(n0, reset_nq.stripe(1), reset_n.stripe(0))
 
-    q_x, q_n_x, d_n_x, d_x = g2 + 0.875, g3 + 0.875, g5 + 0.875, g6 + 1.3
+    # q and q_n rise mirrored about the latch's axis, each between its own pair of PMOS drains
+    q_x, q_n_x, d_n_x, d_x = g1 + 0.875, g3 + 0.875, g5 + 0.875, g6 + 1.3
     draw.drain(set_nq, 1, n1)
     draw.m2(n1, set_nq.stripe(1), q_x)
     draw.drain(predrive_n, 1, n1)
     draw.m2(n1, predrive_n.stripe(1), d_n_x)
     draw.drain(drive_n, 1, n1)
     draw.m2(n1, drive_n.stripe(1), d_x)
-    draw.drain(reset_nq, 0, n2)
-    draw.m2(n2, reset_nq.stripe(0), q_n_x)
+    draw.drain(reset_nq, 0, n1)
+    draw.m2(n1, reset_nq.stripe(0), q_n_x)
 
     draw.drain(set_p, 1, pk0)
     draw.drain(set_pq, 0, pk0)
-    draw.m2(pk0, set_p.stripe(1), q_x)
+    draw.m2(pk0, set_p.stripe(1), set_pq.stripe(0))
     draw.drain(reset_pq, 1, pk0)
     draw.drain(reset_p, 0, pk0)
     draw.m2(pk0, reset_pq.stripe(1), reset_p.stripe(0))
@@ -484,22 +520,26 @@ def draw_comparator(layout):
     draw.drain(drive_p, 1, pk0)
     draw.m2(pk0, drive_p.stripe(1), d_x)
 
-    # set_n runs on to g4 so that it carries as much track as reset_n
-    draw.poly_contact(g1, c0)
-    draw.m2(c0, cross_nr.gate(), g4)
+    # set_n and reset_n run the same span, so each crosses both mid risers and every SR latch gate
+    latch_start = x2 - 2.8
+    draw.poly_contact(g1, set_track)
+    draw.m2(set_track, latch_start, g4)
     draw.poly_contact(g4, reset_track)
-    draw.m2(reset_track, x2 - 1.4, g4)
-    draw.poly_contact(g3, shared_track)
-    draw.poly_contact(g5, shared_track)
-    draw.m2(shared_track, q_x, g5)
-    draw.poly_contact(g6, shared_track)
-    draw.m2(shared_track, d_n_x, g6)
-    draw.poly_contact(g2, c3)
-    draw.m2(c3, g2, q_n_x)
+    draw.m2(reset_track, latch_start, g4)
+    draw.poly_contact(g3, q_track)
+    draw.m2(q_track, q_x, g3)
+    draw.poly_contact(g2, q_n_track)
+    draw.m2(q_n_track, g2, q_n_x)
 
-    draw.m3(q_x, n1, shared_track, pk0)
-    draw.m3(q_n_x, n2, c3, pk0)
-    draw.m3(d_n_x, n1, shared_track, pk0)
+    # q reaches the predriver away from set_n and reset_n
+    draw.poly_contact(g5, p1)
+    draw.m2(p1, q_x, g5)
+    draw.poly_contact(g6, c1)
+    draw.m2(c1, d_n_x, g6)
+
+    draw.m3(q_x, n1, q_track, p1, pk0)
+    draw.m3(q_n_x, n1, q_n_track, pk0)
+    draw.m3(d_n_x, n1, c1, pk0)
     draw.m3(d_x, n1, pk0)
 
     # SUBSTRATE TIES JOINED
@@ -518,8 +558,8 @@ def draw_comparator(layout):
     draw.port("avss", 1, x1, rail_bottom)
 
     # PROBED INNER NETS
-    draw.label("amp_inp", x1 - 2.6, shared_track)
-    draw.label("amp_inm", x1 + 2.6, c0)
+    draw.label("amp_inp", x1 - 2.6, r3_amp_p)
+    draw.label("amp_inm", x1 + 2.6, r3_amp_m)
     return cell
 
 
