@@ -99,3 +99,11 @@ With z and the preamp outputs inside the rails, the decks were run once more at 
 | pair, two windows | stalled at 22.521 us | stalled at 15.116 us | ran, 145 s a window, separation 3 |
 
 Every stall was "timestep too small" with the step at 1.25e-20 s. So the mends did not clear the stall, as the clamped diagnosis copy had suggested, and trtol 7 is not adopted: no clean-clone CI was run at that setting. This is the third recorded attempt on the window's cost, after the cheaper benches and the study of the stall (README, Run time), and the benches stay at trtol 1.
+
+## Drawn comparator's systematic offset
+
+The drawn comparator tripped 1.5 mV below vth without mismatch at tt, slow and fast (model bench, CI of 6c459c3), where its schematic trips within 0.001 mV. Its matched nets had different neighbours. amp_inp ran on the channel track between set_n and reset_n and amp_inm did not (0.80 and 0.75 fF against 0.04 and 0.02 fF), so the latch's common-mode fall at evaluation kicked only one preamp output. A single clock riser sat beside mid_reset (0.54 fF to clk against 0.10 fF for mid_set), q ran between set_n and reset_n (reset_n to q 0.71 fF against 0.10 fF for set_n to q_n), and neither quad had dummies.
+
+The redraw gives amp_inp and amp_inm two neighbouring tracks of their own at the height of the latch's gates, each crossing both mid risers, and puts set_n and reset_n on the two middle channel tracks over the same span with q below and q_n above. The q and q_n risers, the clock risers and the latch_tail risers are mirrored pairs, and both quads have dummies at their row ends, strapped to avss, which LVS drops. The area stays 1,046 um2. The extracted couplings of the pairs now read 0.008 and 0.012 fF (amp_inp to set_n, amp_inm to reset_n), 0.33 and 0.26 fF (mid_reset and mid_set to clk) and 0.20 and 0.08 fF (reset_n to q, set_n to q_n). reset_n and set_n still couple 0.79 and 0.64 fF to clk, for a cause not found.
+
+The offset bench without mismatch at tt now reads -0.50 mV drawn against +0.001 mV on the schematic (`signoff sim` of the offset bench with `--samples 0` on both configurations, 2026-12-25), and the new bench model_check reads the same 0.50 mV apart against the 1 mV of the row comparator_offset_drawn. The bench's 1 mV bracket reads any trip between about -0.85 and -0.15 mV as -0.5 mV. A twelve-step search on copies of the same two decks put the drawn trip near -0.20 mV and the schematic's between -0.06 and 0 mV. The extracted offset sigma over 30 samples at tt is 3.22 mV, as before.
