@@ -12,12 +12,14 @@ LAYERS = {
 
 # ARRAY GEOMETRY
 UNIT = 12.86
-# The dummy ring stands off further than the core gaps, because a switched top plate
-# couples to its avss neighbours as Cpy.
-COLUMN_GAPS = [5.0, 10.0, 10.0, 5.0]  # right of columns 0 to 3
-ROW_GAPS = [5.0, 2.0, 2.0, 5.0]  # above rows 0 to 3
+# A switched top plate counts its edge coupling to a parked or avss neighbour as Cpy, so
+# the plates stand further apart than the minimum. The two inner column gaps hold the
+# switch clusters.
+COLUMN_GAPS = [5.0, 9.0, 9.0, 5.0]  # right of columns 0 to 3
+ROW_GAPS = [5.0, 4.0, 4.0, 5.0]  # above rows 0 to 3
 COLUMN_X = [sum(UNIT + gap for gap in COLUMN_GAPS[:column]) for column in range(5)]
 ROW_Y = [sum(UNIT + gap for gap in ROW_GAPS[:row]) for row in range(5)]
+Y_JOIN = UNIT + ROW_GAPS[0] / 2  # y between its trunks
 
 # Grid (column, row) of the 3x3 core inside a ring of avss dummies. Unit 1 sits at the
 # centre, the group of four on the edge middles and the group of two on opposite corners.
@@ -31,27 +33,27 @@ CORE = {(1, 3): 2, (2, 3): 4, (3, 3): "z",
 # Both row 3 units face the gap between columns 1 and 2, so only that y trunk climbs to row 3.
 UNIT_SIDE = {0: "right", 2: "right", 5: "right", 1: "left", 7: "left",
              4: "left", 6: "left", 3: "left"}
+Z_STRAP = 3.0  # width of the z strap down each column
 Z_SLOT = 2.25  # in the gap right of column 3, which carries z alone
 
 # SWITCH CLUSTER
 # Local frame of a cluster: u runs from the unit's MIM edge into its gap, v up from the
 # unit's lower edge. Every cluster is drawn from the same numbers, mirrored for units that
-# face left.
+# face left. The select pair sits low, so that the y trunks stop short.
 DEVICE_U = 2.3
-STACK = (1.39, 6.0)
+STACK = (1.39, 4.0)
 TOP_BAR_U = 1.39
-PTAP_V = 0.9
-PARK_V = 2.3
-SELECT_N_V = 4.4
-SELECT_P_V = 6.72
-NTAP_V = 8.3
-NWELL_BOX = (1.68, 6.1, 4.0, 9.75)
-OXIDE_BOX = (1.6, 0.5, 4.55, 10.1)
+NTAP_V = 0.6
+SELECT_P_V = 2.0
+SELECT_N_V = 4.35
+PARK_V = 5.8
+PTAP_V = 7.8
+NWELL_BOX = (1.68, -0.02, 4.0, 3.12)
+OXIDE_BOX = (1.6, -0.3, 4.55, 9.0)
 LINE_FIRST, LINE_PITCH = 0.9, 0.6  # static lines under the unit, from its edge inward
 
 # STRIP GEOMETRY
 AVSS_RAIL = (-3.0, -2.0)
-Y_JOIN = -1.3  # y between its trunks, above the avss rail
 N_ROW_BOTTOM = -6.1
 TRACK_TOP = -7.2
 TRACK_PITCH = 0.6
@@ -192,10 +194,13 @@ def draw_array(drawing):
             x, y = mim_origin(column, row)
             drawing.pcell("cmim", params, x, y)
 
-    # z bottom plates, one sheet a column, bridged across the gaps above the top row
+    # z bottom plates, joined down each column by a strap under the plate centres and
+    # bridged across the gaps above the top row. A full sheet across the row gaps would
+    # take fringe from the top plate edges and add it to Cs.
     for column in (1, 2, 3):
         x, y = mim_origin(column, 1)
-        drawing.box("metal5", x - 0.6, y - 0.6, x + UNIT + 0.6, ROW_Y[3] + UNIT + 0.6)
+        middle = x + UNIT / 2
+        drawing.box("metal5", middle - Z_STRAP / 2, y, middle + Z_STRAP / 2, ROW_Y[3] + UNIT)
     for column in (1, 2):
         x, y = mim_origin(column, 3)
         drawing.box("metal5", x + UNIT, y + UNIT - 1.5, COLUMN_X[column + 1], y + UNIT + 0.6)
@@ -226,12 +231,12 @@ def draw_array(drawing):
             spur_top = frame.y(STACK[1])
         else:
             draw_cluster(frame, gap, unit, lines)
-            spur_top = frame.y(SELECT_P_V + 0.25)
+            spur_top = frame.y(SELECT_N_V + 0.4)
         trunk_tops[gap] = max(trunk_tops.get(gap, spur_top), spur_top)
 
-    # The first trunk drops to the y switches. The other joins it above the avss rail,
-    # clear of the strip's tracks and gate stubs.
-    # y also takes a track beside the PMOS row, which keeps the drain stubs of S1 and S3 short.
+    # The first trunk drops to the y switches, and y also takes a track beside the PMOS row,
+    # which keeps the drain stubs of S1 and S3 short. The other trunk joins it in the gap
+    # between the dummy row and the z sheets, midway between the two.
     first = min(trunk_tops)
     line_down(drawing, "y", gap_centre(first), trunk_tops[first], ["y_pmos"])
     for gap, top in trunk_tops.items():
@@ -270,7 +275,7 @@ def unit_frame(drawing, column, row, unit):
 
 
 def draw_tab(frame):
-    """Top plate out through a TopMetal1 tab and a via stack down to Metal1."""
+    """Top plate out through a TopMetal1 tab to a via stack in the gap."""
     u, v = STACK
     frame.box("topmetal1", -0.13, v - 0.82, u + 0.63, v + 0.82)
     frame.square("topvia1", u, v, 0.42)
@@ -322,14 +327,15 @@ def draw_cluster(frame, gap, unit, lines):
     frame.box("tgo", *OXIDE_BOX)
 
     # park sources to the tie
-    frame.box("metal1", left - 0.08, PTAP_V + 0.55, left + 2 * pitch_n + 0.08, PTAP_V + 0.85)
-    frame.box("metal1", left - 0.08, PTAP_V + 0.55, left + 0.08, PARK_V + 0.2)
-    frame.box("metal1", left + 2 * pitch_n - 0.08, PTAP_V + 0.55, left + 2 * pitch_n + 0.08, PARK_V + 0.2)
+    tie_v = PTAP_V + 0.25
+    frame.box("metal1", left - 0.08, tie_v - 0.15, left + 2 * pitch_n + 0.08, tie_v + 0.15)
+    frame.box("metal1", left - 0.08, PARK_V + 0.8, left + 0.08, tie_v)
+    frame.box("metal1", left + 2 * pitch_n - 0.08, PARK_V + 0.8, left + 2 * pitch_n + 0.08, tie_v)
 
     # top plate node
     stack_u, stack_v = STACK
     park_v = PARK_V + 0.5
-    frame.box("metal1", TOP_BAR_U - 0.1, park_v - 0.15, TOP_BAR_U + 0.1, SELECT_P_V + 0.4)
+    frame.box("metal1", TOP_BAR_U - 0.1, SELECT_P_V + 0.1, TOP_BAR_U + 0.1, park_v + 0.15)
     via_pad(frame, TOP_BAR_U, park_v)
     via_pad(frame, left + pitch_n, park_v)
     frame.box("metal2", TOP_BAR_U, park_v - 0.15, left + pitch_n, park_v + 0.15)
@@ -343,9 +349,9 @@ def draw_cluster(frame, gap, unit, lines):
 
     # sources to the y trunk
     for v, right in ((SELECT_N_V + 0.25, left + pitch_n), (SELECT_P_V + 0.25, left + pitch_p)):
-        frame.box("metal1", right - 0.08, v - 0.15, trunk_u + 0.15, v + 0.15)
-        frame.square("via1", trunk_u, v, 0.19)
-        frame.square("metal2", trunk_u, v, 0.4)
+        via_pad(frame, right, v)
+        frame.box("metal2", right, v - 0.1, trunk_u, v + 0.1)
+        frame.square("metal2", trunk_u, v, 0.32)
         frame.square("via2", trunk_u, v, 0.19)
         frame.square("metal3", trunk_u, v, 0.3)
 
