@@ -50,7 +50,9 @@ PARK_V = 5.8
 PTAP_V = 7.8
 NWELL_BOX = (1.68, -0.02, 4.0, 3.12)
 OXIDE_BOX = (1.6, -0.3, 4.55, 9.0)
-LINE_FIRST, LINE_PITCH = 0.9, 0.6  # static lines under the unit, from its edge inward
+# The gate and bulk lines of the clusters run on Metal3 under the unit plates, where the
+# bottom plate screens them from the top plate and the gap is left to y.
+LINE_FIRST, LINE_PITCH = 0.9, 0.6  # from the unit edge inward
 
 # STRIP GEOMETRY
 AVSS_RAIL = (-3.0, -2.0)
