@@ -18,10 +18,10 @@ brought into CI. Rows P1 to P5 are the findings of the review of that change of 
 (Design review of the architecture, section Review of the changes after the drawn core),
 each with the run or test that now covers it here.
 
-Rows W3, W5 and Y1 to Y3 are faults found in the project after the core joined CI. Rows
-CQ1, CQ2, CQ4 and CQ5 are findings Q1, Q2, Q4 and Q5 of the review of the next change of
-plan (Design review of the architecture, section Review of the changes after the core
-joined CI), renamed here because this table already has a Q1.
+Rows W1 to W5 and Y1 to Y3 are faults found in the project after the core joined CI. Rows
+CQ1 to CQ5 are findings Q1 to Q5 of the review of the next change of plan (Design review of
+the architecture, section Review of the changes after the core joined CI), renamed here
+because this table already has a Q1.
 
 .. list-table::
    :header-rows: 1
@@ -249,6 +249,29 @@ joined CI), renamed here because this table already has a Q1.
        signoff/pending until the layout is repaired.
      - Rows ``sampler_cs_code0_extracted`` to ``sampler_cs_code7_extracted`` and
        ``sampler_cpy_extracted`` in CI.
+   * - W1
+     - The drawn sampler loaded y with 80.9 fF at code 2 against the 45 fF budget, mostly
+       the wiring of the switched-in units' top plates, which ran 27 to 57 um down to a
+       switch row below the array, and y's own route.
+     - serious
+     - Each unit's select switch and park NMOS sit in the gap beside it, so every top
+       route is a few um long and the same within its group, and y runs alone as the one
+       long trunk (doc/failures.md). Cpy at code 2 reads 39.0 fF and Cs lies within
+       +0.58 % at every code.
+     - Rows ``sampler_cpy_extracted`` and ``sampler_cs_code0_extracted`` to
+       ``sampler_cs_code7_extracted``, and ``model_fit_cpy`` of the model's own fit.
+   * - W2
+     - The drawn comparator's matched nets had different neighbours (amp_inp beside
+       set_n and reset_n, one clock riser beside mid_reset) and its quads had no dummies.
+       It tripped 1.5 mV below vth without mismatch, where the schematic trips within
+       0.001 mV.
+     - serious
+     - The matched nets run on mirrored tracks with the same neighbours, the clock and
+       latch_tail risers are mirrored pairs, and both quads end in dummies. The drawn
+       offset reads -0.50 mV against +0.001 mV on the schematic (offset bench, 1 mV
+       search).
+     - Row ``comparator_offset_drawn`` of the bench model_check, which runs the offset
+       deck on the drawn comparator and on its schematic in the same run.
    * - W3
      - z fell to -0.38, -0.81 and -1.95 V at codes 0, 2 and 7 at fast when S3 and S4
        closed together, and the preamp output rose 1.16 V above AVDD when the StrongARM
@@ -260,6 +283,15 @@ joined CI), renamed here because this table already has a Q1.
      - Rows ``z_undershoot``, ``preamp_kick_inp`` and ``preamp_kick_inm`` of the
        excursion bench at codes 0, 2 and 7, every corner, in both configurations, and at
        the six crossings (doc/crossings.md).
+   * - W4
+     - No planted fault moved a figure of the model where the model runs: the Cpy fault
+       changed the schematic sampler, which the model bench never simulates.
+     - serious
+     - A slip in the drawn sampler that LVS cannot see (tests/faults/y_join_metal1.patch,
+       the y join drawn on Metal1 along the array) lifts the Cpy that the model's own share
+       run fits at code 2.
+     - ``fault_model_core``: the fault entry of the core configuration on row
+       ``model_fit_cpy``.
    * - W5
      - The simulator stalls in the StrongARM's PMOS at trtol above 1, which holds every
        window at its present cost.
@@ -313,6 +345,15 @@ joined CI), renamed here because this table already has a Q1.
      - trtol 7 would be adopted only after a whole clean-clone CI at that setting with
        every row compared with trtol 1. The decks stalled first, so no such run was made.
      - doc/failures.md, section trtol 7 after the excursion mends.
+   * - CQ3
+     - A slip aimed at the extracted sampler's Cpy row moves no figure of the model,
+       because benches share no results and the whole model bench costs about 25
+       core-minutes a corner.
+     - serious
+     - The short bench model_check runs the model's share run at code 2 on the drawn core
+       and the model at tt, and prints the fitted Cs, Cpy and Cpx and the model's counts
+       at 10, 20, 30 and 50 pF.
+     - Row ``model_fit_cpy`` and the fault on it (``fault_model_core``).
    * - CQ4
      - The kick on z grows with Cs over z's own capacitance, and the sf crossing is not
        among the three corners.

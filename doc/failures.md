@@ -33,7 +33,11 @@ The first binary Cs bank drove each select switch's NMOS gate straight from its 
 
 ## Extracted sampler over its Cpy budget
 
-The drawn sampler loads y with 80.9 fF at code 2 and tt against the 45 fF budget, where the schematic's estimate gives 33.6 fF (the model bench's share runs at tt, slow and fast, and `signoff sim layout/core.toml sampler` at tt, 2026-12-24). The y route between the bank, S1 and S3 and the select switches' diffusion carry about 47 fF more than the schematic's wire load. Cpy rises with code, from 36 fF at code 0 to 112 fF at code 7, as each switched-in unit adds its switch and stub. Not mended yet: the y route must shrink and the switches must share diffusion. The model takes the extracted Cpy, so it still agrees with the transistors, and the extracted 20 pF count at tt is 8 (7 on the schematic). The row stands in signoff/pending as layout_sampler.
+The drawn sampler loads y with 80.9 fF at code 2 and tt against the 45 fF budget, where the schematic's estimate gives 33.6 fF (the model bench's share runs at tt, slow and fast, and `signoff sim layout/core.toml sampler` at tt, 2026-12-24). The y route between the bank, S1 and S3 and the select switches' diffusion carry about 47 fF more than the schematic's wire load. Cpy rises with code, from 36 fF at code 0 to 112 fF at code 7, as each switched-in unit adds its switch and stub. The model takes the extracted Cpy, so it still agreed with the transistors, and the extracted 20 pF count at tt was 8 (7 on the schematic).
+
+Extracting the cell after the excursion mends (79.0 fF at code 2, CI of 6c459c3) showed where it sat. 45 fF was the wiring of the two switched-in units' top plates, 25 fF y's own wiring and 10.9 fF the devices, so smaller switches alone could not reach the budget. The select switches and park NMOS sat in one row below the array, so every top plate ran 27 to 57 um of Metal3 and 19 to 41 um of Metal2 down to it, on lines 0.25 to 0.3 um apart (top2 beside top5 for about 41 um gave 8.8 fF).
+
+Mended by the redraw. Each switched unit has its own switch cluster (select TG, park NMOS and their ties) in the gap beside it, mirrored for the units that face left, so every top-plate route is the same few um. y runs alone in the middle of the two inner gaps and joins the switches there, the static code and select lines run on Metal3 under the unit plates, and z has the rightmost gap to itself. The gaps are wider than the minimum (9 um for the two inner column gaps, 4 um between core rows, 5 um to the dummy ring), because a switched plate's edge coupling to a parked or avss neighbour also counts in Cpy. The extracted Cpy at code 2 and tt is now 39.0 fF (sampler bench, `signoff sim signoff/core.toml sampler --corner tt --at code=2`, 2026-12-25). Of y's remaining 19 fF of wiring about 11 fF goes to avss, and the devices give the rest of the total. The cell grew from 10,218 to 11,068 um2.
 
 ## Power replay stalled at falling clock edges
 
@@ -62,7 +66,7 @@ The bench now keeps the 10 ns step limit of the other benches and thins the reco
 
 ## Extracted Cs above 1 % at codes 4 and 5
 
-The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of a06a7cc). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Not mended yet: the units' switches move beside their units so that every top route is short and mirrored within its group. The rows stand in signoff/pending.
+The drawn sampler's Cs reads +1.08 % at code 4 and +1.04 % at code 5 against the 1 % of the sampler's rows, at tt (the extracted sampler bench at all eight codes, `signoff sim signoff/core.toml sampler --corner tt`, 2026-12-25, and the CI run of a06a7cc). Codes 6 and 7 sit at +0.97 %. Small-signal runs on the extracted sampler with z grounded and the switches open (2026-12-24) showed that the group of four has top-plate routes of unequal length (27 to 56 um of Metal3) and that each unit's top plate couples 1.4 to 4.2 fF to z, which adds to Cs. Mended with the Cpy redraw above. With every top route short and the same in each group, and the z bottom plates joined by a 3 um Metal5 strap down each column in place of a full sheet across the row gaps (about 0.1 % off Cs at every code), Cs reads +0.18, +0.39, +0.45, +0.49, +0.52, +0.55, +0.56 and +0.58 % at codes 0 to 7 (the same sampler bench at tt, 2026-12-25). What is left is mostly each top plate's edge coupling to its own bottom plate, about 1.3 fF a unit.
 
 ## z and the preamp outputs past the rails
 
@@ -107,3 +111,9 @@ The drawn comparator tripped 1.5 mV below vth without mismatch at tt, slow and f
 The redraw gives amp_inp and amp_inm two neighbouring tracks of their own at the height of the latch's gates, each crossing both mid risers, and puts set_n and reset_n on the two middle channel tracks over the same span with q below and q_n above. The q and q_n risers, the clock risers and the latch_tail risers are mirrored pairs, and both quads have dummies at their row ends, strapped to avss, which LVS drops. The area stays 1,046 um2. The extracted couplings of the pairs now read 0.008 and 0.012 fF (amp_inp to set_n, amp_inm to reset_n), 0.33 and 0.26 fF (mid_reset and mid_set to clk) and 0.20 and 0.08 fF (reset_n to q, set_n to q_n). reset_n and set_n still couple 0.79 and 0.64 fF to clk, for a cause not found.
 
 The offset bench without mismatch at tt now reads -0.50 mV drawn against +0.001 mV on the schematic (`signoff sim` of the offset bench with `--samples 0` on both configurations, 2026-12-25), and the new bench model_check reads the same 0.50 mV apart against the 1 mV of the row comparator_offset_drawn. The bench's 1 mV bracket reads any trip between about -0.85 and -0.15 mV as -0.5 mV. A twelve-step search on copies of the same two decks put the drawn trip near -0.20 mV and the schematic's between -0.06 and 0 mV. The extracted offset sigma over 30 samples at tt is 3.22 mV, as before.
+
+## No planted slip reached the model
+
+The fault that moves a parameter of the model (tests/faults/select_switch_oversized.patch) changed the schematic sampler, which the schematic configuration judges, while the model bench runs on the drawn core in the core configuration. Benches share no results, and the whole model bench costs about 25 core-minutes a corner, so no planted fault moved a figure of the model where the model runs.
+
+The core configuration now has a short bench at tt, model_check (benches/model_check.py), which runs the model's own share run at code 2 on the drawn core and the model with that fit, and prints the fitted Cs, Cpy and Cpx and the model's counts at 10, 20, 30 and 50 pF. Its row model_fit_cpy holds the fitted Cpy to the 45 fF budget. The planted slip tests/faults/y_join_metal1.patch draws the y join on Metal1 along the whole array beside the avss rail, with the same connectivity, so DRC and LVS still pass. On a patched copy the fitted Cpy rose from 40.6 to 59.1 fF and the model's 20 pF count from 7 to 8 (`signoff sim signoff/core.toml model_check --corner tt`, 2026-12-25), and the sampler bench read 57.4 fF at code 2.
