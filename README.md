@@ -175,8 +175,8 @@ The layers are derived as in the kit's DRC deck. The kit's LU.b only flags an N+
 
 The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`make layout`, which also renders doc/sampler_layout.png and doc/comparator_layout.png through layout/render.py; the PNGs in doc/ are copies of those outputs and the GDS is never committed). The drawing code sits in layout/sampler_cell.py and layout/comparator_cell.py, which layout/core.py calls.
 
-- Sampler: the eight Cs units sit in the 3 x 3 centre of a 5 x 5 MIM array, with unit 1 in the middle, the group of four on the edge middles and the group of two on opposite corners, so every switched group is centred on the array. Unit 0 and a dummy tied to z take the two remaining corners, and a ring of 16 dummies with both plates on avss surrounds them. The switches sit in one row of NMOS and one of PMOS below the array.
-- Comparator: the preamp pair and the StrongARM's input pair are each a cross-coupled quad of half devices, and the PMOS loads and the latch are mirrored about the pair's axis. The two 8 um hold MIMs on the preamp outputs sit mirrored about that axis over the bias and pair rows, with one avss bottom-plate sheet.
+- Sampler: the eight Cs units sit in the 3 x 3 centre of a 5 x 5 MIM array, with unit 1 in the middle, the group of four on the edge middles and the group of two on opposite corners, so every switched group is centred on the array. Unit 0 and a dummy tied to z take the two remaining corners, and a ring of 16 dummies with both plates on avss surrounds them. Each switched unit's select TG and park NMOS sit in the gap beside it, in a cluster drawn once and mirrored for the units that face left, so every top-plate route is the same few um. y runs alone in the middle of the two inner gaps, the code and select lines run on Metal3 under the unit plates, and z has the rightmost gap to itself. S1 to S5 and the code inverters sit in one row of NMOS and one of PMOS below the array.
+- Comparator: the preamp pair and the StrongARM's input pair are each a cross-coupled quad of half devices with a dummy at each row end, and the PMOS loads and the latch are mirrored about the pair's axis. Each matched pair of nets (amp_inp and amp_inm, set_n and reset_n, mid_set and mid_reset, q and q_n) runs on mirrored tracks with the same neighbours, and the clock and latch_tail risers are mirrored pairs. The two 8 um hold MIMs on the preamp outputs sit mirrored about that axis over the bias and pair rows, with one avss bottom-plate sheet.
 
 | Cell | DRC | LVS | Area | Wiring | Run |
 |---|---|---|---|---|---|
@@ -210,8 +210,9 @@ A planted fault is a patch in tests/faults/ that `signoff run` applies to a copy
 | select_switch_oversized | the seven unit select switches instantiated as the precharge switch (tgate_precharge) in place of tgate_select; Cpy, one of the model's parameters, rises to 91.0 fF at code 2 (`signoff sim` sampler at tt, code 2, on a patched copy, 2026-12-25) | `sampler_cpy`, typical corner |
 | window_off_by_one | the counter's window constant 31 in place of 32, so the count leaves out cycle 32 | `logic_bench` |
 | output_via_missing (core configuration) | the comparator's output riser drawn without its lower Via2, so the output NMOS drain is left off d; the patch is to layout/comparator_cell.py, and the fault's build remakes the GDS | `lvs` of the comparator |
+| y_join_metal1 (core configuration) | the join between the sampler's two y trunks drawn on Metal1 along the whole array beside the avss rail, with the same connectivity, so DRC and LVS pass; the model's own fit of Cpy at code 2 rises from 40.6 to 59.1 fF and its 20 pF count from 7 to 8 (`signoff sim signoff/core.toml model_check --corner tt` on a patched copy, 2026-12-25) | `model_fit_cpy`, typical corner |
 
-The code-bus fault replaces an earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. On a patched copy the layout fault gave an LVS mismatch at d (21 nets in the layout against 20, one NMOS drain unmatched; `signoff run signoff/core.toml --only lvs`, 2026-12-25). The Cpy fault changes the schematic sampler, while the model bench runs on the drawn one in the core configuration, so no fault yet moves a figure of that model; that stands in signoff/pending as fault_model_core.
+The code-bus fault replaces an earlier one (unit 2 decoded from code0), which the binary bank removed with its decoder; the CI run of 59de4a3 caught that one in 591 s. On a patched copy the layout fault gave an LVS mismatch at d (21 nets in the layout against 20, one NMOS drain unmatched; `signoff run signoff/core.toml --only lvs`, 2026-12-25). The Cpy fault changes the schematic sampler, which the model bench never runs, so the drawn sampler carries a fault of its own: the Metal1 y join moves the Cpy that the model fits where the model runs. On the same patched copy the sampler bench read 57.4 fF at code 2.
 
 ### Model and logic
 
@@ -239,6 +240,8 @@ We ran the bench by hand on 2026-12-25, on an earlier state of the bench in comm
 The model bench of the CI run of a06a7cc gave the same counts, max_count_error, least_separation and code-2 fits at every corner. The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
 The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner but 15 pF at tt (10 against 11), with the model agreeing at each, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS. doc/count_tables.md and the plots still come from the runs before the mends.
+
+The core configuration also runs a short bench at tt alone, model_check (benches/model_check.py), so that a slip in the drawing can fail a figure of the model without the whole model bench. It runs the model's share run at code 2 on the drawn core, the offset deck on the drawn comparator and again on its schematic, and the model with the code-2 fit and the drawn offset (the other codes nominal, and not read). It prints the fitted Cs, Cpy and Cpx, both offsets and their difference, and the model's counts at 10, 20, 30 and 50 pF. Row model_fit_cpy holds the fitted Cpy to the 45 fF budget, and row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's. The offset deck's 1 mV bracket reads the offset to the nearest 0.5 mV. On the merged sources it gave 0.7520 pF, 40.6 fF and 62.3 fF, offsets of -0.50 and +0.001 mV, and counts of 12, 7, 3 and 0, its three decks taking 123 s of one core (`signoff sim signoff/core.toml model_check --corner tt -j 1`, 2026-12-25). tests/test_model_check.py holds the script to a known fit, the sign of the offset difference and the failure of a missing or garbled run.
 
 `make plots` turns the runs of `make model-runs` (build/signoff/model_*) into doc/count_vs_cp.png, doc/offset_histogram.png and doc/count_tables.md. It needs matplotlib (`python3 -m pip install matplotlib`), which neither the main job nor the tests use. doc/datasheet.md gathers the figures.
 
