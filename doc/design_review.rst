@@ -257,7 +257,7 @@ because this table already has a Q1.
      - Each unit's select switch and park NMOS sit in the gap beside it, so every top
        route is a few um long and the same within its group, and y runs alone as the one
        long trunk (doc/failures.md). Cpy at code 2 reads 39.0 fF and Cs lies within
-       +0.58 % at every code.
+       +0.59 % at every code (CI).
      - Rows ``sampler_cpy_extracted`` and ``sampler_cs_code0_extracted`` to
        ``sampler_cs_code7_extracted``, and ``model_fit_cpy`` of the model's own fit.
    * - W2

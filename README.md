@@ -15,7 +15,7 @@ taycap is the capacitance-to-digital readout channel of a handheld display's tou
 
 ## Results
 
-Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 6c459c3 with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-25: 190 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (32 of 32 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF OPEN (DRC, LVS and extraction clean, 13 of 16 rows met, the three misses on the pending list, the layout fault caught), in 4193 s on 8 cores. **By hand** names its command.
+Every figure below comes from the schematic (transistors, with the kit's junction areas and estimated wire loads) unless it says extracted or model. The run that made each one is named beside it: **CI** is `.ci/run` on a clean clone of commit 41ae059 with an empty HOME and a read-only copy of the shared folder beside it, on 2026-12-25: 197 unit tests and the counter smoke test passed, `signoff run signoff/taycap.toml` ended SIGNOFF PASS (32 of 32 rows, faults 3 of 3 caught) and `signoff run signoff/core.toml` SIGNOFF PASS (DRC, LVS and extraction clean, 18 of 18 rows met, faults 2 of 2 caught), in 3697 s on 8 cores. **By hand** names its command.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -28,26 +28,28 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
 | Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.39 / 4.48 / 4.28 mV | CI, offset |
-| Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.22 / 3.33 / 3.12 mV | CI, core offset |
-| Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 2 / 3 / 3 | CI, core pair |
+| Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.22 / 3.15 / 3.21 mV | CI, core offset |
+| Comparator offset without mismatch, drawn less schematic, tt | within ±1 mV | −0.50 mV (−0.50 drawn, +0.001 schematic) | CI, core model_check |
+| Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 3 / 2 / 3 | CI, core pair |
 | Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 98 / 85 / 111 uV rms | CI, noise |
 | Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 43.22 uW (42.15 AVDD with bias, 1.071 DVDD with the routed counter); the replay run is fragile (Power, below) | CI, power |
 | Down-shift delay at slow, clock tree's root buffer as the clk load | < 50 ns | 2.67 ns (clk falling; rising −0.60 ns), at most 2.67 ns over the three down-shifters | by hand, `signoff sim signoff/taycap.toml power --corner slow`, 2026-12-25, before the excursion mends |
 | Lowest z, reset cycle and the shares after it, codes 0, 2, 7, tt / slow / fast | ≥ −300 mV | −92 / −73 / −112 mV | CI, excursion |
 | Highest preamp output above AVDD, codes 0, 2, 7, tt / slow / fast | ≤ 300 mV | −298 / −507 / −81 mV (always below AVDD) | CI, excursion |
-| Lowest z / highest preamp output, extracted sampler and comparator | ≥ −300 mV / ≤ 300 mV | −103 mV / −95 mV | CI, core excursion |
+| Lowest z / highest preamp output, extracted sampler and comparator | ≥ −300 mV / ≤ 300 mV | −107 mV / −127 mV | CI, core excursion |
 | Cs error at codes 0 to 7, tt | ±1 % | −0.44, −0.33, −0.20, −0.13, −0.09, −0.05, −0.03, +0.01 % | CI, sampler |
 | Cpy at code 2, tt | ≤ 45 fF | 31.9 fF | CI, sampler |
-| Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.10, +0.48, +0.53, +0.61, **+1.05**, **+1.01**, +0.95, +0.95 % (codes 4 and 5 missed, on the pending list) | CI, core sampler |
-| Cpy at code 2, tt, extracted sampler | ≤ 45 fF | **79.0 fF** (missed, on the pending list) | CI, core sampler |
+| Cs error at codes 0 to 7, tt, extracted sampler | ±1 % | +0.18, +0.39, +0.45, +0.44, +0.52, +0.54, +0.56, +0.59 % | CI, core sampler |
+| Cpy at code 2, tt, extracted sampler | ≤ 45 fF | 39.0 fF | CI, core sampler |
+| Cpy of the model's own fit at code 2, tt, extracted core | ≤ 45 fF | 40.6 fF | CI, core model_check |
 | y above AVDD / lowest top plate, fast, codes 0, 2, 7 | ≤ 300 mV / ≥ −300 mV | 145 mV / −174 mV | CI, sampler |
 | Largest residual at the end of a phase, slow, codes 0, 2, 7 | ≤ 0.1 % | 3.3e-5 % | CI, sampler |
 | Self-checking logic bench / unknown outputs after reset | 0 / 0 | 0 / 0 | CI, logic |
 | Routed counter, worst setup / hold slack over slow and fast, 5 % derate | ≥ 0 ns | 378.06 / 0.185 ns | CI, flow |
 | Routed counter, routing, antenna and DRC violations | 0 | 0 (15 global density markers left to the chip's fill) | CI, flow |
-| Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 0 / 0 / 0 | CI, core model |
-| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 2 / 2 | CI, core model |
-| Drawn cells: DRC, LVS, area | 0 errors, match | no violation and a match for both; sampler 10,218 um2, comparator 1,046 um2 | CI, core |
+| Model against transistors (extracted sampler and comparator), 10 to 50 pF by 5 pF, code 2, tt / slow / fast | ≤ 1 count | 1 / 0 / 0 (at tt 35 pF: model 1, transistors 0) | CI, core model |
+| Best code's least separation over 5 pF steps, 15 to 50 pF (stretch, model), tt / slow / fast | ≥ 1 count | 1 / 1 / 2 | CI, core model |
+| Drawn cells: DRC, LVS, area | 0 errors, match | no violation and a match for both; sampler 11,068 um2, comparator 1,046 um2 | CI, core |
 | Sampler, excursion, offset and pair at six crossings of the ranges (doc/crossings.md) | the slow and fast bars above; separation ≥ 2 counts | all met: residual ≤ 3.3e-5 %, y ≤ 147 mV, top plates ≥ −148 mV, z ≥ −107 mV, preamp outputs at least 167 mV below AVDD, separation 2 or 3, offset 0 to 0.001 mV without mismatch | by hand, `make crossings` at commit 64d9789, 2026-12-25 |
 
 The count table is judged at tt only, as the specification holds it to the z-domain transfer there; at slow and fast the counts are 12, 8, 4, 0 and 11, 6, 1, 0. What is not met or not built yet stands in signoff/pending, which CI prints.
@@ -71,7 +73,7 @@ make test
 | build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
 | flow/ | the counter's run through the kit's stock OpenROAD flow (run.sh, its config.mk and constraints) and its per-corner timing script; all output goes to build/flow |
-| benches/ | ngspice decks (table, pair, ripple, the power window and replay, offset, sampler) and the scripts that turn their samples into figures |
+| benches/ | ngspice decks (table, pair, ripple, the power window and replay, offset, sampler, excursion, the model's shares and scans), the model's command benches (model.py, and the short model_check.py) and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration (taycap.toml), the drawn core's configuration (core.toml) and the pending list |
 | build/layout/ | made by `make gds`: the GDS of the sampler and comparator, never committed |
 | layout/ | the drawing of the sampler and comparator (core.py) and the PNG renderer |
@@ -180,21 +182,21 @@ The sampler and the comparator are drawn by layout/core.py with IHP's PCells (`m
 
 | Cell | DRC | LVS | Area | Wiring | Run |
 |---|---|---|---|---|---|
-| sampler | no violation | match, 53 devices, 12 ports | 10,218 um2 | 357.1 fF | CI |
-| comparator | no violation | match, 32 devices, 7 ports | 1,046 um2 | 66.7 fF | CI |
+| sampler | no violation | match, 53 devices, 12 ports | 11,068 um2 | 378.0 fF | CI |
+| comparator | no violation | match, 32 devices, 7 ports (the 8 dummies dropped) | 1,046 um2 | 70.9 fF | CI |
 
-The sampler bench on the extracted sampler at tt, all eight codes, gave these Cs errors and Cpy in CI. Codes 4 and 5 miss the 1 % of their rows, and Cpy misses its 45 fF budget (31.9 fF on the schematic), so those three rows stand in signoff/pending until the layout is repaired. Before the excursion mends the same bench read +1.08 and +1.04 % at codes 4 and 5 and 81.1 fF at code 2; the smaller share switch took about 2 fF off y.
+The sampler bench on the extracted sampler at tt, all eight codes, gave these Cs errors and Cpy in CI. Every code meets the 1 % of its row and Cpy at code 2 its 45 fF budget (31.9 fF on the schematic). Before the redraw, with the select switches in one row below the array, the same bench read +1.05 and +1.01 % at codes 4 and 5 and 79.0 fF at code 2 (CI of 6c459c3), and the cell was 10,218 um2 (doc/failures.md).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Cs error | +0.10 % | +0.48 % | +0.53 % | +0.61 % | +1.05 % | +1.01 % | +0.95 % | +0.95 % |
-| Cpy | 33.9 fF | 54.9 fF | 79.0 fF | 92.5 fF | 106.4 fF | 110.3 fF | 113.9 fF | 109.9 fF |
+| Cs error | +0.18 % | +0.39 % | +0.45 % | +0.44 % | +0.52 % | +0.54 % | +0.56 % | +0.59 % |
+| Cpy | 27.5 fF | 33.3 fF | 39.0 fF | 44.6 fF | 48.6 fF | 52.0 fF | 57.4 fF | 60.1 fF |
 
 The layout labels the inner nets that the benches probe (y, z, the unit top plates, and amp_inp and amp_inm in the comparator) with text, so that the flat extracted netlist keeps their names.
 
-The two layout rule checks gave LU.b worst distances of 7.5 um (sampler) and 15.8 um (comparator), and a least wide-line margin of +0.20 um (sampler, Metal5), with no wide-line case in the comparator (CI).
+The two layout rule checks gave LU.b worst distances of 4.8 um (sampler) and 15.8 um (comparator), with no wide-line case in either cell (CI).
 
-The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler and the layout fault. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (one after the other on fewer than three cores, Run time). `make core` runs the rule checks and the core configuration alone.
+The core configuration, signoff/core.toml, holds the locked core limits (signoff/core.limits.toml), the project's rows on the extracted sampler, the short model check and the two layout faults. `make test` builds the GDS and the LVS sources from the sources, runs the two layout rule checks on both built cells, and then runs the core configuration beside the schematic one, each on its share of the cores (one after the other on fewer than three cores, Run time). `make core` runs the rule checks and the core configuration alone.
 
 ### Crossings
 
@@ -239,7 +241,9 @@ We ran the bench by hand on 2026-12-25, on an earlier state of the bench in comm
 
 The model bench of the CI run of a06a7cc gave the same counts, max_count_error, least_separation and code-2 fits at every corner. The model's counts equal the transistor counts at every Cp and corner, with an offset of -2.5 mV. Of each total the scans took 9 window-runs, the share runs 4.5 to 5.0 and the offset deck 0.04. Over the eight codes the fitted Cs at tt lies 0.2 to 1.0 % above nominal (0.2506 pF at code 0, 2.0187 pF at code 7), Cpy rises from 36 fF at code 0 to 116 fF at code 6 (113 fF at code 7), and Cpx stays between 63.9 and 65.8 fF at every corner. The same runs with the offset ramp in place of the search (an earlier state of the same change, not kept as a commit) gave the same counts and fits in 27.0 to 28.0 core-minutes (13.3 to 14.2 window-runs). The earlier runs at 4 and 8 times Cs (2026-12-24) also gave the same counts, with 0.7546 pF and 80.9 fF at tt.
 
-The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner but 15 pF at tt (10 against 11), with the model agreeing at each, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS. doc/count_tables.md and the plots still come from the runs before the mends.
+The runs above were made on the channel before the excursion mends. In the CI run of 6c459c3, after them, the model bench gave the same transistor counts at every Cp and corner but 15 pF at tt (10 against 11), with the model agreeing at each, max_count_error 0 and least_separation 1, 2 and 2, with code-2 fits of 0.7530 pF / 80.5 fF / 60.7 fF at tt, 0.8268 pF / 80.9 fF / 60.6 fF at slow and 0.6788 pF / 79.8 fF / 59.8 fF at fast, and an offset of -1.5 mV. Cpx fell by about 4 fF with the smaller S3 NMOS.
+
+On the redrawn core (CI of 41ae059) the code-2 fits are 0.7520 pF / 40.6 fF / 62.3 fF at tt, 0.8257 pF / 41.0 fF / 62.1 fF at slow and 0.6779 pF / 39.9 fF / 61.5 fF at fast, with an offset of -0.50 mV. The transistor counts from 10 to 50 pF are 12 10 7 5 3 0 0 0 0 at tt, 12 10 8 6 4 2 0 0 0 at slow and 11 9 6 4 1 0 0 0 0 at fast. The model agrees at every Cp but 35 pF at tt, where it gives 1 against the transistors' 0, so max_count_error is 1, 0 and 0 against the limit of 1, and least_separation is 1, 1 and 2. The 35 pF count sits on the offset's reading: with the same fits and an offset of -0.3, -0.2 or 0 mV in place of -0.5 mV the model gives 0 there (model_table.vvp run by hand on the CI fits, 2026-12-25), and the twelve-step search put the drawn trip near -0.20 mV (doc/failures.md), while the bench's search reads it to the nearest 0.5 mV. Over the eight codes at tt the fitted Cpy rises from 29.0 fF at code 0 to 61.7 fF at code 7 and Cpx stays between 62.2 and 63.7 fF. `make model-runs` on the same sources gave the same figures at every corner, and doc/count_tables.md and the plots come from it.
 
 The core configuration also runs a short bench at tt alone, model_check (benches/model_check.py), so that a slip in the drawing can fail a figure of the model without the whole model bench. It runs the model's share run at code 2 on the drawn core, the offset deck on the drawn comparator and again on its schematic, and the model with the code-2 fit and the drawn offset (the other codes nominal, and not read). It prints the fitted Cs, Cpy and Cpx, both offsets and their difference, and the model's counts at 10, 20, 30 and 50 pF. Row model_fit_cpy holds the fitted Cpy to the 45 fF budget, and row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's. The offset deck's 1 mV bracket reads the offset to the nearest 0.5 mV. On the merged sources it gave 0.7520 pF, 40.6 fF and 62.3 fF, offsets of -0.50 and +0.001 mV, and counts of 12, 7, 3 and 0, its three decks taking 123 s of one core (`signoff sim signoff/core.toml model_check --corner tt -j 1`, 2026-12-25). tests/test_model_check.py holds the script to a known fit, the sign of the offset difference and the failure of a missing or garbled run.
 
@@ -255,42 +259,45 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 128 s alone (`make reference`, 2026-12-25), so the budget here is 46.1 minutes and 307 core-minutes, and .ci/run scales its run-time table by 128 s unless REFERENCE_WINDOW_S is set. An earlier `make reference` on the same day, which scaled the CI run of a06a7cc below, gave 147 s (52.9 minutes and 353 core-minutes), and on the machine of the day before the window took 107 s.
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation. On this machine the window took 157 s alone before any other work of the session that ran the CI below (`make reference`, 2026-12-25), so the budget for that run is 56.5 minutes and 377 core-minutes. The same target run alone again after that CI took 182 s, so the machine's speed moved by 16 % within the session, and the budget is taken from the first reading. .ci/run scales its run-time table by 128 s, an earlier reading of the same day, unless REFERENCE_WINDOW_S is set. An earlier `make reference` on the same day, which scaled the CI run of a06a7cc below, gave 147 s (52.9 minutes and 353 core-minutes), and on the machine of the day before the window took 107 s.
 
-The clean-clone CI run of 6c459c3 (8 cores, 2026-12-25, nothing else running, signoff started 1.5 minutes in) is the present figure. The earlier runs are given for comparison, each against its own machine's budget:
+The clean-clone CI run of 41ae059 (8 cores, 2026-12-25, nothing else running) is the present figure. The earlier runs are given for comparison, each against its own machine's budget:
 
 | Run | Reference window | Budget | Slots (schematic, core) | Wall time | CPU time | ngspice sum from the run logs | Ended (core, schematic) |
 |---|---|---|---|---|---|---|---|
+| 41ae059, 2026-12-25 | 157 s | 56.5 min, 377 core-min | 5, 3 (one model deck a corner) | 3697 s (61.6 min) | 428 core-min | 428.7 core-min | 62 min, 59 min |
 | 6c459c3, 2026-12-25 | 128 s | 46.1 min, 307 core-min | 5, 3 (one model deck a corner) | 4193 s (69.9 min) | 501 core-min | 501.7 core-min | 67 min, 68 min |
 | a06a7cc, 2026-12-25 | 147 s | 52.9 min, 353 core-min | 8, 3 | 3596 s (59.9 min) | 414 core-min | 739.6 core-min | 51 min, 60 min |
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 8, 3 | 2628 s (43.8 min) | 304 core-min | 548.5 core-min | 38 min, 44 min |
 | earlier, 2026-12-25 | 107 s | 38.5 min, 257 core-min | 5, 3 | 2973 s (49.6 min) | 308 core-min | 427.6 core-min | 30 min, 49 min |
 
-The run of 6c459c3 is over its budget by 52 % in wall time and 63 % in CPU time, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. The 110 core-minutes a core (880 here) do not bind on 8 cores, but 501 core-minutes would take about 250 minutes on a machine with 2 cores of this speed. With no more runs than cores, no run waited for a core, so the ngspice sum now equals the CPU time. That CPU time is higher than in the run of a06a7cc, although every run had a core of its own. A window costs 1.4 to 1.5 times as much with eight runs on the machine as alone (184 s a window of the table deck in CI against the 128 s reference window), and the run added the excursion bench (13 core-minutes) and the replay on the routed counter (4 core-minutes more). Each model corner ran one deck at a time and took 47 to 49 minutes, from minute 11 to minutes 58 to 60. The power bench started at minute 50 and ended at minute 66, and both configurations ended within a minute of each other. The table gives that run by bench.
+The run of 41ae059 is over its budget by 9 % in wall time and 14 % in CPU time, so the row ci_time stays on the pending list, and the 30-minute aim is missed too. The 110 core-minutes a core (880 here) do not bind on 8 cores, but 428 core-minutes would take about 214 minutes on a machine with 2 cores of this speed, past CI's 120-minute limit. Against the run of 6c459c3 (501 core-minutes, 69.9 minutes on a 128 s window) the same decks cost less here, because the machine ran the table deck's windows at 154 s in CI against 184 s then, while the core configuration added the short model check and the y-join fault (3.8 core-minutes). Each model corner ran one deck at a time and took 40 to 42 minutes, from minute 11 to minutes 50 to 53. The power bench started at minute 43 and ended at minute 58, and the configurations ended at minutes 59 (schematic) and 62 (core). The table gives that run by bench, with the reference windows scaled by 128 s as .ci/run printed them.
 
 | Configuration | Bench | Runs | Windows | ngspice core-minutes | Seconds a window | Reference windows a window |
 |---|---|---|---|---|---|---|
-| core | excursion | 9 | 0 | 7.7 | | |
-| core | model | 36 | 27 | 142.2 | 316 | 2.47 |
-| core | offset | 90 | 0 | 10.7 | | |
-| core | pair | 3 | 6 | 24.3 | 243 | 1.90 |
-| core | sampler | 8 | 0 | 15.4 | | |
-| taycap | excursion | 9 | 0 | 5.2 | | |
+| core | excursion | 9 | 0 | 6.9 | | |
+| core | faults | 3 | 0 | 1.9 | | |
+| core | model | 36 | 27 | 121.7 | 270 | 2.11 |
+| core | model_check | 3 | 0 | 1.9 | | |
+| core | offset | 90 | 0 | 9.0 | | |
+| core | pair | 3 | 6 | 18.9 | 189 | 1.48 |
+| core | sampler | 8 | 0 | 15.9 | | |
+| taycap | excursion | 9 | 0 | 5.5 | | |
 | taycap | faults | 2 | 0 | 3.6 | | |
 | taycap | noise | 3 | 0 | 0.0 | | |
-| taycap | offset | 90 | 0 | 9.1 | | |
-| taycap | pair | 19 | 38 | 122.4 | 193 | 1.51 |
-| taycap | power | 2 | 1 | 15.6 | 938 | 7.33 |
-| taycap | ripple | 12 | 28 | 85.5 | 183 | 1.43 |
-| taycap | sampler | 14 | 0 | 23.1 | | |
-| taycap | table | 3 | 12 | 36.8 | 184 | 1.44 |
-| all | | 300 | 112 | 501.7 | | |
+| taycap | offset | 90 | 0 | 7.9 | | |
+| taycap | pair | 19 | 38 | 94.6 | 149 | 1.17 |
+| taycap | power | 2 | 1 | 14.7 | 883 | 6.90 |
+| taycap | ripple | 12 | 28 | 74.6 | 160 | 1.25 |
+| taycap | sampler | 14 | 0 | 20.7 | | |
+| taycap | table | 3 | 12 | 30.9 | 154 | 1.21 |
+| all | | 306 | 112 | 428.7 | | |
 
 The model bench's windows count only its scans, so its seconds a window include the share runs. The power bench's window is the channel window plus the replay.
 
 The benches were made cheaper for this without fewer rows, corners, samples or cycles: the ripple bench runs three rippled windows at 10 kHz and one at 100 kHz in place of four at both (36 window-runs down to 28), the offset bench finds the trip by a seven-step search at about 0.3 of the ramp's cost (Comparator offset), the model bench runs both share references of a code in one run of 21.35 us (about 14 window-runs a corner, from 18), and the power bench replays only the down-shifters and the counter. The integration settings are unchanged (Gear order 2, reltol 1e-4, trtol 1): reltol 1e-3 stalled in 24 of 29 rows of a whole CI run, and trtol 2, 3, 4 and 7 stalled in the channel (tool notes, section ngspice).
 
-Even perfectly packed, 501 core-minutes need 63 minutes of 8 cores, more than the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s. Once the excursions were mended, trtol 7 was tried again with the kit's model unchanged: the reference window ran (142 s beside ten other runs), but the table deck stalled at all three corners and the pair deck at tt and slow (doc/failures.md, trtol 7 after the excursion mends), so it was not adopted and no clean-clone CI was run at that setting.
+Even perfectly packed, 428 core-minutes need 54 minutes of 8 cores, nearly the whole budget, so the window itself must get cheaper. The stall in the StrongARM's PMOS (tool notes) is the known lever: without it trtol 7 ran a window in 70 s against 125 s. Once the excursions were mended, trtol 7 was tried again with the kit's model unchanged: the reference window ran (142 s beside ten other runs), but the table deck stalled at all three corners and the pair deck at tt and slow (doc/failures.md, trtol 7 after the excursion mends), so it was not adopted and no clean-clone CI was run at that setting.
 
 Earlier attempts on the window cost, recorded on the 10 pF window of the table deck at tt with three to five other ngspice runs beside it (doc/failures.md has the details):
 
@@ -325,6 +332,6 @@ The order is therefore set by the locked limits, which the project cannot change
 | 8 | side by side | 5 | 3 | 1 | 8 |
 | 16 | side by side | 10 | 3 | 2 | 16 |
 
-On 8 cores each model corner thus runs its twelve decks one after another. At tt that took 39.6 minutes on this machine beside other work, with the counts and code-2 fits of the runs above (`MODEL_JOBS=1 signoff sim signoff/core.toml model --corner tt -j 1`, 2026-12-25), so the three model corners, about 40 core-minutes each, set the core configuration's length. In the clean-clone CI run of 6c459c3 they took 47 to 49 minutes each, and the two configurations ended at minutes 67 and 68.
+On 8 cores each model corner thus runs its twelve decks one after another. At tt that took 39.6 minutes on this machine beside other work, with the counts and code-2 fits of the runs above (`MODEL_JOBS=1 signoff sim signoff/core.toml model --corner tt -j 1`, 2026-12-25), so the three model corners, about 40 core-minutes each, set the core configuration's length. In the clean-clone CI run of 41ae059 they took 40 to 42 minutes each, and the two configurations ended at minutes 59 and 62 (47 to 49 minutes and minutes 67 and 68 in the run of 6c459c3).
 
 Each bench's minutes, the time-out of one run, are its longest measured run in reference windows, times the 128 s of this machine and 2.4 for a machine that much slower, with the basis beside each value in the configurations. Most runs are from the CI run of a06a7cc, where they also waited for a core.

@@ -42,39 +42,41 @@ The count is the number of one-decisions in cycles 1 to 32 of the window, which 
 
 Three kinds of figure appear side by side. **Schematic** figures come from the hand-written netlists with the kit's junction areas and estimated wire loads, **extracted** figures from the channel with the drawn sampler and comparator extracted by Magic, and **model** figures from the real-number model (model/channel_model.sv) with the parameters that the extracted block runs give at the same corner. Each figure names its run:
 
-- CI: `.ci/run` on a clean clone of commit 6c459c3, 2026-12-25, both configurations (schematic SIGNOFF PASS; core SIGNOFF OPEN with the extracted Cpy and the Cs of codes 4 and 5 on the pending list).
+- CI: `.ci/run` on a clean clone of commit 41ae059, 2026-12-25, both configurations (schematic SIGNOFF PASS; core SIGNOFF PASS on the redrawn sampler and comparator).
 - hand-sch: `signoff sim signoff/taycap.toml BENCH` at the circuit before the excursion mends, 2026-12-24, Gear order 2.
-- model-run: `signoff sim signoff/core.toml model --corner C` at tt, slow and fast, 2026-12-24, sources of commit 1f04742 (`make model-runs`, whose configuration was then named layout/core.toml), with share references of 4 and 8 times Cs and the offset ramp, on the circuit before the excursion mends. The count tables and plots below come from these runs.
+- model-run: `make model-runs` (`signoff sim signoff/core.toml model --corner C` at tt, slow and fast, two decks at a time each) on the sources of commit 36ce8e8 with the redrawn sampler and comparator, 2026-12-25. The count tables and plots below and the Gp table come from these runs.
 
 | Figure | Limit | tt | slow | fast | Kind, run |
 |---|---|---|---|---|---|
 | Count at 10 / 20 / 30 / 50 pF, code 2 | within 1 of 12 / 7 / 3 / 0 at tt | 11 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | schematic, CI |
-| Count at 10 / 20 / 30 / 50 pF, code 2 | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | extracted, CI (model bench scans) |
-| The same, model | | 13 / 8 / 4 / 0 | 13 / 9 / 5 / 0 | 12 / 7 / 2 / 0 | model, CI |
-| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 0 | 0 | 0 | model and extracted, CI |
+| Count at 10 / 20 / 30 / 50 pF, code 2 | | 12 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | extracted, CI (model bench scans) |
+| The same, model | | 12 / 7 / 3 / 0 | 12 / 8 / 4 / 0 | 11 / 6 / 1 / 0 | model, CI |
+| Model against transistors, 10 to 50 pF by 5 pF | at most 1 count | 1 (35 pF) | 0 | 0 | model and extracted, CI |
 | Separation of 15 and 21 pF | at least 2 | 2 | 3 | 3 | schematic, CI |
-| Separation of 15 and 21 pF | at least 2 | 2 | 3 | 3 | extracted, CI |
+| Separation of 15 and 21 pF | at least 2 | 3 | 2 | 3 | extracted, CI |
 | Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in every sample | | | schematic, CI |
-| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 2 | 2 | model, CI |
+| Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 1 | 2 | model, CI |
 | 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
 | Comparator offset sigma, 30 samples | at most 10 mV | 4.39 mV | 4.48 mV | 4.28 mV | schematic, CI |
-| Comparator offset sigma, 30 samples | at most 10 mV | 3.22 mV | 3.33 mV | 3.12 mV | extracted, CI |
-| Comparator offset, no mismatch | | -1.5 mV | -1.5 mV | -1.5 mV | extracted, CI (model bench, 1 mV search) |
+| Comparator offset sigma, 30 samples | at most 10 mV | 3.22 mV | 3.15 mV | 3.21 mV | extracted, CI |
+| Comparator offset, no mismatch | | -0.50 mV | -0.50 mV | -0.50 mV | extracted, CI (model bench, 1 mV search) |
+| Comparator offset, no mismatch, drawn less schematic | within 1 mV at tt | -0.50 mV | | | extracted and schematic, CI (model_check) |
 | Lowest z, reset cycle and the shares after it, codes 0, 2, 7 | at least -300 mV | -92 mV | -73 mV | -112 mV | schematic, CI |
-| Lowest z, as above | at least -300 mV | | | -103 mV (worst corner) | extracted, CI |
+| Lowest z, as above | at least -300 mV | -97 mV | -91 mV | -107 mV | extracted, CI |
 | Highest preamp output above AVDD, codes 0, 2, 7 | at most 300 mV | -298 mV | -507 mV | -81 mV | schematic, CI |
-| Highest preamp output above AVDD, as above | at most 300 mV | | | -95 mV (worst corner) | extracted, CI |
+| Highest preamp output above AVDD, as above | at most 300 mV | -329 mV | -527 mV | -127 mV | extracted, CI |
 | Cs at code 2 | 0.75 pF within 1 % at tt | 0.7485 pF (-0.20 %) | | | schematic, CI |
-| Cs at code 2 | | 0.7530 pF | 0.8268 pF | 0.6788 pF | extracted, CI (model bench fit) |
-| Cs error at codes 0 to 7 | within 1 % at tt | +0.10, +0.48, +0.53, +0.61, +1.05, +1.01, +0.95, +0.95 % | | | extracted, CI (sampler bench; codes 4 and 5 missed) |
+| Cs at code 2 | | 0.7520 pF | 0.8257 pF | 0.6779 pF | extracted, CI (model bench fit) |
+| Cs error at codes 0 to 7 | within 1 % at tt | +0.18, +0.39, +0.45, +0.44, +0.52, +0.54, +0.56, +0.59 % | | | extracted, CI (sampler bench) |
 | Cpy at code 2 | at most 45 fF at tt | 31.9 fF | | | schematic, CI |
-| Cpy at code 2 | at most 45 fF at tt | 79.0 fF | 80.9 fF | 79.8 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast; missed) |
-| Cpx at code 2, all of x but the panel | 200 fF budget | 60.7 fF | 60.6 fF | 59.8 fF | extracted, CI (model bench fit) |
+| Cpy at code 2 | at most 45 fF at tt | 39.0 fF | 41.0 fF | 39.9 fF | extracted, CI (sampler bench at tt, model bench fit at slow and fast) |
+| Cpy at code 2, the model's own fit | at most 45 fF at tt | 40.6 fF | | | extracted, CI (model_check) |
+| Cpx at code 2, all of x but the panel | 200 fF budget | 62.3 fF | 62.1 fF | 61.5 fF | extracted, CI (model bench fit) |
 | Power, 20 pF, code 2 | at most 60 uW at tt | 43.22 uW | | | schematic, CI (two-run power bench, routed counter) |
 
-The core configuration (signoff/core.toml) runs in CI, so every extracted row above is judged on each landing. The extracted Cpy misses its budget, and so does the Cs of codes 4 and 5, until the sampler's top-plate routes are redrawn (signoff/pending). The model still agrees with the transistors, since it takes the extracted Cpy.
+The core configuration (signoff/core.toml) runs in CI, so every extracted row above is judged on each landing. The redrawn sampler places each unit's switches beside it, which brought Cpy from 79.0 to 39.0 fF and the Cs of codes 4 and 5 from +1.05 and +1.01 % to +0.52 and +0.54 % (CI of 6c459c3 against CI). The model's count differs from the transistors' only at 35 pF and tt, by one, where the count sits on the offset's 0.5 mV reading (README, Model and logic).
 
-The extracted comparator's offset sigma (3.22 / 3.33 / 3.12 mV) lies below the schematic's (4.39 / 4.48 / 4.28 mV) by 1.17, 1.15 and 1.16 mV (CI). A sigma from 30 samples has a standard error of about sigma/sqrt(58), so the difference of two such sigmas has one of about 0.72 mV, and the differences are 1.6 of those at each corner, within the spread of two 30-sample estimates. The three corners draw the same mismatch samples, so they are not three independent checks. By the kit's mismatch formula a two-finger device and its two drawn halves give the same sigma, so no cause in the layout is shown.
+The extracted comparator's offset sigma (3.22 / 3.15 / 3.21 mV) lies below the schematic's (4.39 / 4.48 / 4.28 mV) by 1.17, 1.33 and 1.07 mV (CI). A sigma from 30 samples has a standard error of about sigma/sqrt(58), so the difference of two such sigmas has one of about 0.72 mV, and the differences are 1.5 to 1.8 of those, within the spread of two 30-sample estimates. The three corners draw the same mismatch samples, so they are not three independent checks. By the kit's mismatch formula a two-finger device and its two drawn halves give the same sigma, so no cause in the layout is shown.
 
 The count tables for every code and Cp, at every corner, are in doc/count_tables.md (generated by scripts/count_tables.py from model-run). Each corner has three tables: ideal (nominal Cs, no parasitics, no offset), with the extracted parasitics, and with each code's Cs error and the offset.
 
@@ -99,7 +101,7 @@ Only the two supply totals are simulated. The split below is an estimate from th
 
 ## Comparator
 
-The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.39, 4.48 and 4.28 mV at tt, slow and fast (CI), against 10 mV, and the extracted comparator's is 3.22, 3.33 and 3.12 mV (CI). Without mismatch the schematic trips within 0.001 mV of vth at all six crossings (doc/crossings.md, run of 64d9789), and the extracted comparator 1.5 mV below it at tt, slow and fast (model bench, CI), so the drawn comparator adds about 1.5 mV of systematic offset, against the 1 mV of its budget (signoff/pending).
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.39, 4.48 and 4.28 mV at tt, slow and fast (CI), against 10 mV, and the extracted comparator's is 3.22, 3.15 and 3.21 mV (CI). Without mismatch the schematic trips within 0.001 mV of vth at all six crossings (doc/crossings.md, run of 64d9789), and the extracted comparator reads -0.50 mV at tt, slow and fast (model-run and CI), which is the 1 mV search's reading for any trip between about -0.85 and -0.15 mV. A twelve-step search on copies of the tt decks put the drawn trip near -0.20 mV. Row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's at tt, both run in the same bench (model_check). Before the redraw, which gave every matched net the same neighbours and both quads their dummies, the drawn comparator tripped 1.5 mV below vth.
 
 Each preamp output carries a 100 fF MIM to avss, which takes the charge that the StrongARM's reset kicks back through its input devices. Without them the outputs rose up to 1.16 V above AVDD at fast, and with them they stay below AVDD at every corner and code (excursion bench, CI).
 
@@ -111,7 +113,7 @@ The input-referred noise is an estimate from .noise, because ngspice has no peri
 
 | Block | Area | Run |
 |---|---|---|
-| Sampler (Cs bank, switches, reset) | 10,218 um2 | drawn, CI |
+| Sampler (Cs bank, switches, reset) | 11,068 um2 | drawn, CI |
 | Comparator | 1,046 um2 | drawn, CI |
 | Window counter | 12,541 um2 die, 1,778 um2 of cells | the flow run by hand (`make flow`, 2026-12-24) |
 
@@ -128,15 +130,15 @@ We moved the channel from 3.3 V, 0.35 um to SG13G2's thick-oxide devices on AVDD
 | Case | Cs | Cpy | Cpx | Gp1 | Gp2 | Gp3 |
 |---|---|---|---|---|---|---|
 | 0.35 um estimate (thesis, section 4.1) | 0.75 pF | 50 fF | 200 fF | 0.03810 | 0.03571 | 0.96190 |
-| SG13G2 extracted, tt | 0.7530 pF | 80.5 fF | 60.7 fF | 0.03989 | 0.03604 | 0.96011 |
-| SG13G2 extracted, slow | 0.8268 pF | 80.9 fF | 60.6 fF | 0.04329 | 0.03943 | 0.95671 |
-| SG13G2 extracted, fast | 0.6788 pF | 79.8 fF | 59.8 fF | 0.03644 | 0.03261 | 0.96356 |
+| SG13G2 extracted, tt | 0.7520 pF | 40.6 fF | 62.3 fF | 0.03800 | 0.03606 | 0.96200 |
+| SG13G2 extracted, slow | 0.8257 pF | 41.0 fF | 62.1 fF | 0.04141 | 0.03945 | 0.95859 |
+| SG13G2 extracted, fast | 0.6779 pF | 39.9 fF | 61.5 fF | 0.03454 | 0.03262 | 0.96546 |
 
-The SG13G2 rows are the model bench's fits at code 2 in CI, with Gp1 to Gp3 worked out at 20 pF.
+The SG13G2 rows are the model bench's fits at code 2 in model-run, with Gp1 to Gp3 worked out at 20 pF.
 
-- **MIM density.** The MIM gives 1.5 fF/um2 plus 0.04 fF/um of edge, so a 250 fF unit is 12.86 um square (the 0.35 um design used 125 fF units). The MIM corner moves every unit together by about 10 % (+10.2 % at slow, -9.5 % at fast, extracted), so Gp1 and Gp2 move by 8 to 9 % between the corners, while Gp3 moves by 0.7 %. This sets the corner spread of the count table (13/9/5 at slow against 12/7/2 at fast for 10/20/30 pF). Matching is left to the common-centroid array.
-- **Thick-oxide thresholds.** sg13_hv devices pass mid-rail poorly at slow and cold, so every switch is a transmission gate sized for its time constant at slow: the selector's TG stays under 2.5 kohm at 2 V, S5 is 0.25 kohm, and S1's PMOS is 0.73 kohm near the supply. The wider switches add diffusion to x and y. On x the selector, S3, S5 and the preamp gate add up to 60.7 fF, under a third of the 0.35 um estimate, so Gp3 is lower by 0.0018. The down-shifter runs a thick-oxide inverter from DVDD, whose PMOS turns on only once the input falls below DVDD less its threshold, so its input trips near 0.5 V.
-- **Charge injection.** The Cpy and Cpx above are fitted from charge shares, so they include the charge that the switches inject at each edge as far as it moves with AVDD - Vx. We did not separate injection from static capacitance. The extracted Cpy (80.5 fF) is 49 fF above the schematic's 31.9 fF, mostly wiring on y, and it sets Gp1 - Gp2 to 0.0039 against 0.0024 in the 0.35 um estimate. Cpy counts about twice as hard as Cs, because y is charged to AVDD in every cycle, so the extracted counts at tt sit one or two above the ideal ones from 10 to 35 pF.
+- **MIM density.** The MIM gives 1.5 fF/um2 plus 0.04 fF/um of edge, so a 250 fF unit is 12.86 um square (the 0.35 um design used 125 fF units). The MIM corner moves every unit together by about 10 % (+10.1 % at slow, -9.6 % at fast, extracted, model-run), so Gp1 and Gp2 move by about 9 % each way from tt, while Gp3 moves by 0.7 % between the corners. This sets the corner spread of the count table (12/8/4 at slow against 11/6/1 at fast for 10/20/30 pF, transistors, model-run). Matching is left to the common-centroid array.
+- **Thick-oxide thresholds.** sg13_hv devices pass mid-rail poorly at slow and cold, so every switch is a transmission gate sized for its time constant at slow: the selector's TG stays under 2.5 kohm at 2 V, S5 is 0.25 kohm, and S1's PMOS is 0.73 kohm near the supply. The wider switches add diffusion to x and y. On x the selector, S3, S5 and the preamp gate add up to 62.3 fF, under a third of the 0.35 um estimate, and since Cpy is smaller too, Gp3 stays within 0.0001 of that estimate. The down-shifter runs a thick-oxide inverter from DVDD, whose PMOS turns on only once the input falls below DVDD less its threshold, so its input trips near 0.5 V.
+- **Charge injection.** The Cpy and Cpx above are fitted from charge shares, so they include the charge that the switches inject at each edge as far as it moves with AVDD - Vx. We did not separate injection from static capacitance. The extracted Cpy (40.6 fF at tt) is 8.7 fF above the schematic's 31.9 fF, mostly the y trunks, and it sets Gp1 - Gp2 to 0.0019 against 0.0024 in the 0.35 um estimate. Cpy counts about twice as hard as Cs, because y is charged to AVDD in every cycle, so the extracted counts at tt sit one above the ideal ones at 10, 15, 25 and 30 pF (model-run). Before the redraw the drawn sampler's 80.5 fF put them one or two above from 10 to 35 pF.
 
 ## Devices
 
