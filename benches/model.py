@@ -132,6 +132,15 @@ def run_all(jobs, workers):
         return {name: future.result() for name, future in futures.items()}
 
 
+def share_parameters(code):
+    """The share deck's code, with the size and share count of each reference."""
+    parameters = {"code": code}
+    for electrode, (ratio, count) in enumerate(SHARE_RUNS):
+        parameters[f"ratio{electrode}"] = ratio
+        parameters[f"shares{electrode}"] = count
+    return parameters
+
+
 def run_model(root, parameters):
     arguments = [f"+{name}={value:.6e}" for name, value in parameters.items()]
     result = subprocess.run(["vvp", "-n", os.path.join(root, MODEL)] + arguments,
@@ -265,17 +274,23 @@ def least_separation(table):
                for panel in SEPARATION_STEPS_PF)
 
 
+def nominal_parameters(supply):
+    """Nominal Cs at every code, no parasitics and no offset."""
+    values = {f"cs{code}": UNIT_F * (1 + code) for code in CODES}
+    values.update({f"{name}{code}": 0.0 for name in ("cpy", "cpx") for code in CODES})
+    values.update({"avdd": supply, "offset": 0.0})
+    return values
+
+
 def parameter_sets(fits, offset_volts, supply):
-    nominal = {f"cs{code}": UNIT_F * (1 + code) for code in CODES}
-    none = {f"{name}{code}": 0.0 for name in ("cpy", "cpx") for code in CODES}
+    nominal = nominal_parameters(supply)
     parasitic = {f"{name}{code}": fits[code][index]
                  for index, name in ((1, "cpy"), (2, "cpx")) for code in CODES}
     measured = {f"cs{code}": fits[code][0] for code in CODES}
-    base = {"avdd": supply}
     return {
-        "ideal": {**nominal, **none, **base, "offset": 0.0},
-        "parasitic": {**nominal, **parasitic, **base, "offset": 0.0},
-        "measured": {**measured, **parasitic, **base, "offset": offset_volts},
+        "ideal": nominal,
+        "parasitic": {**nominal, **parasitic},
+        "measured": {**nominal, **measured, **parasitic, "offset": offset_volts},
     }
 
 
@@ -314,12 +329,9 @@ def main():
             jobs.append((f"scan{index}", os.path.join(folder, f"scan{index}"),
                          build_deck("benches/model_scan.sp", header, netlist, root, parameters), "samples.txt"))
         for code in CODES:
-            parameters = {"code": code}
-            for electrode, (ratio, count) in enumerate(SHARE_RUNS):
-                parameters[f"ratio{electrode}"] = ratio
-                parameters[f"shares{electrode}"] = count
             jobs.append((f"share{code}", os.path.join(folder, f"share{code}"),
-                         build_deck("benches/model_share.sp", header, netlist, root, parameters), "shares.txt"))
+                         build_deck("benches/model_share.sp", header, netlist, root, share_parameters(code)),
+                         "shares.txt"))
         jobs.append(("offset", os.path.join(folder, "offset"),
                      build_deck("benches/offset.sp", header, netlist, root, {}), "offset.txt"))
         results = run_all(jobs, workers)

@@ -17,10 +17,8 @@ PANELS_PF = (10, 20, 30, 50)
 
 def parameters(fit, offset_volts, supply):
     cs, cpy, cpx = fit
-    values = {f"cs{code}": model.UNIT_F * (1 + code) for code in model.CODES}
-    values.update({f"{name}{code}": 0.0 for name in ("cpy", "cpx") for code in model.CODES})
-    values.update({f"cs{CODE}": cs, f"cpy{CODE}": cpy, f"cpx{CODE}": cpx,
-                   "avdd": supply, "offset": offset_volts})
+    values = model.nominal_parameters(supply)
+    values.update({f"cs{CODE}": cs, f"cpy{CODE}": cpy, f"cpx{CODE}": cpx, "offset": offset_volts})
     return values
 
 
@@ -53,13 +51,10 @@ def main():
         with open(schematic, "w") as empty:
             empty.write("* every block from spice/\n")
 
-        share = {"code": CODE}
-        for electrode, (ratio, count) in enumerate(model.SHARE_RUNS):
-            share[f"ratio{electrode}"] = ratio
-            share[f"shares{electrode}"] = count
         jobs = [
             ("share", os.path.join(folder, "share"),
-             model.build_deck("benches/model_share.sp", header, netlist, root, share), "shares.txt"),
+             model.build_deck("benches/model_share.sp", header, netlist, root, model.share_parameters(CODE)),
+             "shares.txt"),
             ("offset_drawn", os.path.join(folder, "offset_drawn"),
              model.build_deck("benches/offset.sp", header, netlist, root, {}), "offset.txt"),
             ("offset_schematic", os.path.join(folder, "offset_schematic"),

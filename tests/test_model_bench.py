@@ -23,6 +23,12 @@ def table_lines(table):
     return [f"count {code} {panel}.000 {count}" for (code, panel), count in table.items()]
 
 
+def exit_outside_signoff(script):
+    """Exit status of a command bench run with no SIGNOFF_ variables set."""
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, script], capture_output=True, text=True, env=environment).returncode
+
+
 # SHARE RUNS OF AN IDEAL MODULATOR
 
 def modulate(cs, cpy, cpx, cref, cycles):
@@ -268,9 +274,7 @@ class DeckTest(unittest.TestCase):
                              self.root, {})
 
     def test_runs_only_under_signoff(self):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
-        self.assertNotEqual(result.returncode, 0)
+        self.assertNotEqual(exit_outside_signoff(SCRIPT), 0)
 
 
 if __name__ == "__main__":

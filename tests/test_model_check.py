@@ -1,7 +1,6 @@
 import contextlib
 import io
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,7 +11,7 @@ import model  # noqa: E402
 import model_check  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(__file__))
-from test_model_bench import flat_table, share_lines  # noqa: E402
+from test_model_bench import exit_outside_signoff, flat_table, share_lines  # noqa: E402
 from test_offset import search  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "model_check.py")
@@ -103,9 +102,7 @@ class MainTest(unittest.TestCase):
                     self.results[run] = saved
 
     def test_runs_only_under_signoff(self):
-        environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-        result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
-        self.assertNotEqual(result.returncode, 0)
+        self.assertNotEqual(exit_outside_signoff(SCRIPT), 0)
 
 
 if __name__ == "__main__":
