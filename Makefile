@@ -65,15 +65,19 @@ build/lvs/comparator.sp: spice/comparator.sp scripts/lvs_source.py
 # DRAWN CORE
 # The GDS and its pictures are built here and never committed.
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's cell library writes each of its cells' preprocessed source under a fixed name in
+# the temp folder and removes it once loaded, so two layout builds at once (the planted
+# faults' copies) can remove each other's files: each run gets a temp folder of its own.
+klayout_run = tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) $(1); status=$$?; rm -rf $$tmp; exit $$status
 GDS = build/layout/sampler.gds build/layout/comparator.gds
 gds: $(GDS)
 layout: build/layout/sampler.png build/layout/comparator.png
 
 $(GDS) &: layout/core.py layout/sampler_cell.py layout/comparator_cell.py
-	$(KLAYOUT) -r layout/core.py -rd folder=build/layout
+	$(call klayout_run,-r layout/core.py -rd folder=build/layout)
 
 build/layout/%.png: build/layout/%.gds layout/render.py
-	$(KLAYOUT) -r layout/render.py -rd gds=$< -rd png=$@
+	$(call klayout_run,-r layout/render.py -rd gds=$< -rd png=$@)
 
 # The two rules that the kit's deck checks differently, measured on both drawn cells
 layout-rules: $(GDS)
@@ -144,17 +148,21 @@ test-rtl: build/rtl/window_counter.vvp
 
 # SIGN-OFF
 # From three cores up the three configurations run side by side: the core configuration on
-# a third of the cores, the mutual mode's on a quarter (at least one) and the schematic one
-# on the rest and one more. That one run more than the machine has cores shares them, as
-# the schematic configuration's 300 core-minutes would otherwise set CI's length alone
-# (README, Run time). On fewer than three cores they run one after the other on every core. The model bench runs its own decks in
-# parallel while signoff counts it as one run, so its runs a corner times signoff's runs
-# must fit the core share. Each configuration's output is printed once all have ended.
+# a third of the cores (rounded up), the mutual mode's on a third (rounded, at least one)
+# and the schematic one on the rest of the cores and one more. The schematic
+# configuration's power bench comes after its other locked rows, so its share sets how
+# early its longest single run starts, and the mutual rows are a few long runs that must
+# all start at once; the mutual bench's column scan is two ngspice runs that signoff counts
+# as one. So on 8 cores up to 13 ngspice runs share them: a schedule of CI's measured runs
+# ends soonest so (README, Run time). On fewer than three cores they run one after the
+# other on every core. The model bench runs its own decks in parallel while signoff counts
+# it as one run, so its runs a corner times signoff's runs must fit the core share. Each
+# configuration's output is printed once all have ended.
 CORES := $(shell nproc)
 SERIAL := $(shell [ $(CORES) -lt 3 ] && echo yes)
 CORE_SHARE := $(if $(SERIAL),$(CORES),$(shell expr \( $(CORES) + 2 \) / 3))
-MUTUAL_JOBS := $(if $(SERIAL),$(CORES),$(shell expr $(CORES) / 4 \| 1))
-TAYCAP_JOBS := $(if $(SERIAL),$(CORES),$(shell expr $(CORES) - $(CORE_SHARE) - $(MUTUAL_JOBS) + 1))
+MUTUAL_JOBS := $(if $(SERIAL),$(CORES),$(shell expr \( $(CORES) + 1 \) / 3 \| 1))
+TAYCAP_JOBS := $(if $(SERIAL),$(CORES),$(shell expr $(CORES) - $(CORE_SHARE) + 1))
 model_jobs = $(shell expr $(1) / 3 \| 1)
 MODEL_JOBS := $(call model_jobs,$(CORE_SHARE))
 CORE_JOBS := $(shell expr $(CORE_SHARE) / $(MODEL_JOBS))

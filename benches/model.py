@@ -9,7 +9,7 @@ import sys
 import offset
 import sampler_fit
 import windows
-from samples import SampleError
+from samples import SampleError, print_figures
 
 CODES = range(8)
 UNIT_F = 0.25e-12
@@ -364,8 +364,7 @@ def main():
     for panel in SWEEP_PF:
         figures[f"count_{panel}pf"] = transistors[panel]
         figures[f"model_count_{panel}pf"] = tables["measured"][SWEEP_CODE, panel]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

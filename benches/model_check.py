@@ -5,7 +5,7 @@ import sys
 
 import model
 import offset
-from samples import SampleError
+from samples import SampleError, print_figures
 
 CODE = model.SWEEP_CODE
 PANELS_PF = (10, 20, 30, 50)
@@ -69,8 +69,7 @@ def main():
     except (OSError, SampleError) as error:
         sys.exit(f"model_check.py: {error}")
 
-    for name, value in figures(fit, drawn_mv, schematic_mv, table).items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures(fit, drawn_mv, schematic_mv, table))
 
 
 if __name__ == "__main__":

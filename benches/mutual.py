@@ -1,13 +1,20 @@
 #!/usr/bin/env python3
 
+import os
 import sys
 
-from samples import SampleError, path_from, report
+from model import build_deck, command_bench, run_all
+from samples import SampleError, print_figures
 from windows import check_levels, logic
 
 DECISIONS = 64
 QUICK_CYCLES = 12
 BITS = 9
+
+# The deck's scans that each row's scan runs, at once: the column scan's 50 pF column (deck
+# scan 1) and its 10 pF column (deck scan 3) are two runs, each from its own column reset.
+DECK_SCANS = {0: (0,), 1: (1, 3), 2: (2,)}
+DECK = "benches/mutual.sp"
 
 # Each scan's windows: the electrode of each and the figure its count is printed as
 SCANS = {
@@ -71,6 +78,28 @@ def parse(lines):
     return high, shifted, [windows[index] for index in range(len(windows))], decisions, holds, powers
 
 
+def merge(runs):
+    """One scan from the parsed samples of its deck runs, in order: windows numbered on."""
+    if len(runs) == 1:
+        return runs[0]
+    if any(isinstance(run[2], int) for run in runs):
+        raise SampleError("a quick hold run cannot join another run")
+    high, shifted = runs[0][0], runs[0][1]
+    windows, decisions, holds, powers = [], {}, {}, {}
+    for run_high, run_shifted, run_windows, run_decisions, run_holds, run_powers in runs:
+        if (run_high, run_shifted) != (high, shifted):
+            raise SampleError("the runs of one scan give different logic levels")
+        first = len(windows)
+        windows += run_windows
+        decisions.update({(first + index, cycle): value for (index, cycle), value in run_decisions.items()})
+        holds.update({(first + index, cycle): value for (index, cycle), value in run_holds.items()})
+        for kind, value in run_powers.items():
+            if kind in powers:
+                raise SampleError(f"power {kind} given by two runs")
+            powers[kind] = value
+    return high, shifted, windows, decisions, holds, powers
+
+
 def window_count(index, bits, high, shifted, decisions):
     """The registered count of one window, checked against its own 64 down-shifted decisions."""
     levels = [logic(volts, high) for volts in bits]
@@ -126,10 +155,52 @@ def figures(high, shifted, windows, decisions, holds, powers):
     return result
 
 
+def scan_figures(texts):
+    """Figures of one scan from the sample lines of its runs, in the order of DECK_SCANS."""
+    return figures(*merge([parse(lines) for lines in texts]))
+
+
+def row_scan(setting):
+    """The row's scan from SIGNOFF_SCAN, which signoff may give as 1 or 1.0."""
+    try:
+        number = float(setting)
+    except (TypeError, ValueError):
+        number = None
+    if number is None or number != int(number) or int(number) not in DECK_SCANS:
+        raise SampleError(f"SIGNOFF_SCAN must be one of {sorted(DECK_SCANS)}, not '{setting}'")
+    return int(number)
+
+
+def run_scan():
+    """Command bench: the row's deck runs at once, each in a folder of its own."""
+    root, folder, header, netlist = command_bench("mutual.py")
+    try:
+        scan = row_scan(os.environ.get("SIGNOFF_SCAN"))
+        jobs = [(f"scan{deck}", os.path.join(folder, f"scan{deck}"),
+                 build_deck(DECK, header, netlist, root, {"scan": deck}), "samples.txt")
+                for deck in DECK_SCANS[scan]]
+        results = run_all(jobs, len(jobs))
+        result = scan_figures([results[f"scan{deck}"] for deck in DECK_SCANS[scan]])
+    except (OSError, SampleError) as error:
+        sys.exit(f"mutual.py: {error}")
+    print_figures(result)
+
+
 def main(argv):
-    if len(argv) > 2:
-        sys.exit("usage: mutual.py [SAMPLES]")
-    report("mutual.py", path_from(argv, 1, "samples.txt"), lambda samples: figures(*parse(samples)))
+    """With no argument, the command bench; with sample files, the figures of one scan's runs."""
+    if len(argv) == 1:
+        run_scan()
+        return
+    try:
+        texts = []
+        for path in argv[1:]:
+            with open(path) as samples:
+                texts.append(samples.readlines())
+        result = scan_figures(texts)
+    except (OSError, SampleError) as error:
+        sys.exit(f"mutual.py: {error}")
+    print_figures(result)
+
 
 if __name__ == "__main__":
     main(sys.argv)

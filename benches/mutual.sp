@@ -1,7 +1,8 @@
 taycap mutual: RX columns with a settle and 64-cycle windows, code 3
 * scan 0 runs the 20 pF column with row 0 (Cm 2.0 pF) and then row 1 (Cm 1.7 pF). scan 1
-* runs the 50 pF column with row 0 twice, then the 10 pF column with row 0 once. scan 2
-* runs 24 cycles of the 10 pF column and reads the hold over its last 12.
+* runs the 50 pF column with row 0 twice, and scan 3 the 10 pF column with row 0 once; the
+* column scan's rows take both runs (benches/mutual.py). scan 2 runs 24 cycles of the 10 pF
+* column and reads the hold over its last 12. Every scan starts with a column reset.
 .param scan=0
 .include ../spice/taycap.sp
 .include bench_sources.inc
@@ -52,10 +53,9 @@ rrow1 0 row1 10k
 rrow2 0 row2 10k
 
 * COLUMN SELECT
-* scan 0 holds e1 and scan 2 e0. scan 1 takes e2, then e0 10 ns after the second column
-* reset rises.
+* scan 0 holds e1, scan 1 e2, and scans 2 and 3 e0.
 vsel0 sel0_src 0 {scan == 0 ? vdd : 0}
-vsel1 sel1_src 0 pwl(0 {scan == 1 ? vdd : 0} 181.01u {scan == 1 ? vdd : 0} 181.015u 0)
+vsel1 sel1_src 0 {scan == 1 ? vdd : 0}
 rsel0 sel0_src sel0 10k
 rsel1 sel1_src sel1 10k
 
@@ -84,21 +84,27 @@ if scan_kind = 0
   let tstop = 3u + 178u
 end
 if scan_kind = 1
-  let column_start = vector(3)
+  let column_start = vector(2)
   let column_start[0] = 3u
   let column_start[1] = 3u
-  let column_start[2] = 181u
-  let first_cycle = vector(3)
+  let first_cycle = vector(2)
   let first_cycle[0] = 49
   let first_cycle[1] = 113
-  let first_cycle[2] = 49
-  let electrode = vector(3)
+  let electrode = vector(2)
   let electrode[0] = 2
   let electrode[1] = 2
-  let electrode[2] = 0
-  let tstop = 181u + 114u
+  let tstop = 3u + 178u
 end
-* A vector of one element is a scalar in ngspice, so scan 2 keeps two and reads one.
+* A vector of one element is a scalar in ngspice, so scans 2 and 3 keep two and read one.
+if scan_kind = 3
+  let column_start = vector(2)
+  let column_start[0] = 3u
+  let first_cycle = vector(2)
+  let first_cycle[0] = 49
+  let electrode = vector(2)
+  let electrode[0] = 0
+  let tstop = 3u + 114u
+end
 if scan_kind = 2
   let column_start = vector(2)
   let column_start[0] = 3u
@@ -110,7 +116,7 @@ if scan_kind = 2
   let tstop = 3u + 25u
 end
 let windows = length(first_cycle)
-if scan_kind = 2
+if scan_kind > 1
   let windows = 1
 end
 tran 10n $&tstop 0 10n
@@ -144,7 +150,7 @@ while window < windows
     echo "hold $&window $&cycle $&rx_gap $&y_gap" >> samples.txt
 
     * The down-shifted decision, where the counter samples it
-    if scan_kind < 2
+    if scan_kind <> 2
       let from = begin + 200n
       let until = begin + 900n
       let half = shifted_high/2
@@ -160,7 +166,7 @@ while window < windows
   end
 
   * The count registers in the next cycle, after the window's last decision.
-  if scan_kind < 2
+  if scan_kind <> 2
     let at = start + 64u + 800n
     meas tran b0 find v(count0) at=$&at
     meas tran b1 find v(count1) at=$&at

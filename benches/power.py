@@ -7,7 +7,7 @@ import time
 
 import windows
 from model import build_deck, command_bench, run_deck
-from samples import SampleError
+from samples import SampleError, print_figures
 
 WINDOW_DECK = "benches/power_window.sp"
 REPLAY_DECK = "benches/power_replay.sp"
@@ -183,8 +183,7 @@ def main():
         sys.exit(f"power.py: {error}")
 
     print(f"power.py: window run {window_seconds:.0f} s, replay run {replay_seconds:.0f} s of wall time", file=sys.stderr)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
 
 
 if __name__ == "__main__":

@@ -20,5 +20,10 @@ def report(script, path, compute):
             result = compute(samples)
     except (OSError, SampleError) as error:
         sys.exit(f"{script}: {error}")
+    print_figures(result)
+
+
+def print_figures(result):
+    """Each figure as the line 'name = value' that signoff reads."""
     for name, value in result.items():
         print(f"{name} = {value:.6g}")

@@ -18,7 +18,7 @@ brought into CI. Rows P1 to P5 are the findings of the review of that change of 
 (Design review of the architecture, section Review of the changes after the drawn core),
 each with the run or test that now covers it here.
 
-Rows W1 to W5 and Y1 to Y3 are faults found in the project after the core joined CI. Rows
+Rows W1 to W5 and Y1 to Y4 are faults found in the project after the core joined CI. Rows
 CQ1 to CQ5 are findings Q1 to Q5 of the review of the next change of plan (Design review of
 the architecture, section Review of the changes after the core joined CI), renamed here
 because this table already has a Q1.
@@ -335,6 +335,12 @@ while the mode was built.
      - minor
      - ``.ic v(x)=0`` in the sampler and excursion benches starts them as after a reset.
      - The sampler rows of both configurations, with no fallback note in the CI run.
+   * - Y4
+     - Clocked by the phase generator's clkc, the drawn comparator trips more than 1 mV
+       below its schematic at tt; the offset deck's 5 ns clock edges hide it.
+     - minor
+     - None yet; the documents give the deck's clock.
+     - Not covered.
    * - CQ1
      - 300 core-minutes at a 125 s reference window is 150 minutes on a 2-core machine,
        past CI's 120-minute limit.

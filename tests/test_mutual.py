@@ -131,7 +131,65 @@ class BadSamplesTest(unittest.TestCase):
             figures([line.replace(f"decision 0 3 {SHIFTED}", "decision 0 3 0.6") for line in lines])
 
 
+class SplitColumnScanTest(unittest.TestCase):
+    """The column scan's 50 pF and 10 pF columns come from two runs, joined in order."""
+
+    def runs(self):
+        return [samples((2, 2), (33, 32)), samples((0,), (31,), powers=None)]
+
+    def test_known_counts_across_runs(self):
+        result = mutual.scan_figures(self.runs())
+        self.assertEqual((result["count_50pf_first"], result["count_50pf_next"], result["count_10pf"]), (33, 32, 31))
+        self.assertEqual((result["settle_gap"], result["crx_gap"]), (1, 2))
+
+    def test_holds_stay_with_their_run(self):
+        texts = [samples((2, 2), (32, 32), holds={1: (1.5e-3, 0)}, powers=None),
+                 samples((0,), (32,), holds={0: (0, -0.7e-3)}, powers=None)]
+        result = mutual.scan_figures(texts)
+        self.assertAlmostEqual(result["hold_50pf_mv"], 1.5, places=6)
+        self.assertAlmostEqual(result["hold_10pf_mv"], 0.7, places=6)
+
+    def test_runs_in_the_other_order_are_no_scan(self):
+        with self.assertRaisesRegex(SampleError, "no known scan"):
+            mutual.scan_figures(list(reversed(self.runs())))
+
+    def test_runs_that_cannot_join(self):
+        first, ten = self.runs()
+        with self.assertRaisesRegex(SampleError, "different logic levels"):
+            mutual.scan_figures([first, [line.replace("high 1", "high 1.1") for line in ten]])
+        with self.assertRaisesRegex(SampleError, "power avdd given by two runs"):
+            mutual.scan_figures([first, ten + ["power avdd 1e-4"]])
+        with self.assertRaisesRegex(SampleError, "quick hold run cannot join"):
+            mutual.scan_figures([first, quick([(1e-4, 1e-4)] * 12)])
+
+    def test_row_scan_setting(self):
+        self.assertEqual(mutual.row_scan("1"), 1)
+        self.assertEqual(mutual.row_scan("2.0"), 2)
+        self.assertEqual(mutual.DECK_SCANS[mutual.row_scan("1.0")], (1, 3))
+        for setting in (None, "", "3", "1.5", "scan"):
+            with self.assertRaisesRegex(SampleError, "SIGNOFF_SCAN"):
+                mutual.row_scan(setting)
+
+
 class CommandTest(unittest.TestCase):
+    def test_runs_only_under_signoff(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("signoff command bench", result.stderr)
+        self.assertEqual(result.stdout, "")
+
+    def test_two_files_give_the_column_scan(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = []
+            for name, lines in zip(("scan1.txt", "scan3.txt"), SplitColumnScanTest().runs()):
+                paths.append(os.path.join(folder, name))
+                with open(paths[-1], "w") as file:
+                    file.write("\n".join(lines) + "\n")
+            result = subprocess.run([sys.executable, SCRIPT] + paths, capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertIn("crx_gap = 2\n", result.stdout)
+
     def test_prints_figures_and_fails_on_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "samples.txt")

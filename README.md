@@ -33,11 +33,11 @@ Every figure below comes from the schematic (transistors, with the kit's junctio
 | Least distance of Vx from vth at a decision, tt / slow / fast | recorded | 0.204 / 6.62 / 1.389 mV | CI, table |
 | Separation of 15 and 21 pF, tt / slow / fast | ≥ 2 counts | 2 / 2 / 3 | CI, pair |
 | Separation of 15 and 21 pF, 16 mismatch samples at tt | ≥ 2 counts | 2 in every sample | CI, pair |
-| 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 | CI, ripple |
+| 20 pF count shift, 50 mV ripple at 10 and 100 kHz, tt and slow | ≤ 1 count | 0 at the phase run (the sine starting with the window); the shift depends on the phase | CI, ripple |
 | 20 pF count shift, 30 kHz ripple at four phases, tt and slow (stretch) | ≤ 1 count | 0 in all eight runs | CI, ripple |
 | Comparator offset sigma, 30 samples, tt / slow / fast | ≤ 10 mV | 4.38 / 4.48 / 4.27 mV | CI, offset |
 | Comparator offset sigma, extracted comparator, 30 samples, tt / slow / fast | ≤ 10 mV | 3.26 / 3.27 / 3.29 mV | CI, core offset |
-| Comparator offset without mismatch, drawn less schematic, tt | within ±1 mV | −0.161 mV (−0.190 drawn, −0.029 schematic) | CI, core model_check |
+| Comparator offset without mismatch, drawn less schematic, tt (offset deck, clock from the clk pin through 1 kohm with 5 ns edges) | within ±1 mV | −0.161 mV (−0.190 drawn, −0.029 schematic); fails the bar when the comparator is clocked by the phase generator's clkc, as in the channel | CI, core model_check |
 | Separation of 15 and 21 pF, extracted sampler and comparator, tt / slow / fast | ≥ 2 counts | 3 / 2 / 3 | CI, core pair |
 | Comparator input-referred noise, estimate from .noise (stretch), tt / slow / fast | ≤ 1 mV rms | 98 / 85 / 111 uV rms | CI, noise |
 | Power at tt, 20 pF, Cs 0.75 pF | ≤ 60 uW | 44.62 uW (43.02 AVDD with bias, 1.603 DVDD with the routed 280-cell counter) | CI, power |
@@ -91,7 +91,7 @@ make test
 | build/lvs/ | made by `make lvs`: the LVS sources of the sampler and comparator, their schematics less the cparasitic wire loads (scripts/lvs_source.py) |
 | rtl/ | window_counter.sv |
 | flow/ | the counter's run through the kit's stock OpenROAD flow (run.sh, its config.mk and constraints) and its per-corner timing script; all output goes to build/flow |
-| benches/ | ngspice decks (table, pair, ripple, the power window and replay, offset, sampler, excursion, the model's shares and scans, and for the analog top whole, mutual, rxhold_loop and txdrive), the model's command benches (model.py, and the short model_check.py) and the scripts that turn their samples into figures |
+| benches/ | ngspice decks (table, pair, ripple, the power window and replay, offset, sampler, excursion, the model's shares and scans, and for the analog top whole, mutual, rxhold_loop and txdrive), the command benches of the model (model.py, and the short model_check.py), of power (power.py) and of the mutual mode (mutual.py, which runs the column scan's two decks at once), and the scripts that turn their samples into figures |
 | signoff/ | the locked limits (copies), the schematic configuration (taycap.toml), the drawn core's configuration (core.toml), the mutual mode's configuration (mutual.toml) and the pending list |
 | build/layout/ | made by `make gds`: the GDS of the sampler and comparator, never committed |
 | layout/ | the drawing of the sampler and comparator (core.py) and the PNG renderer |
@@ -132,7 +132,7 @@ In mutual mode the counter takes rst as the column start, discards cycle 0 and a
 
 The benches are plain ngspice decks driven by `signoff`, with the sources, edges and loads of the architecture: clk and rst through 1 kohm with 5 ns edges, vth from two 100 kohm resistors with 10 pF, ibias 2 uA with 10 Mohm and 1 pF, static pins through 10 kohm, supplies through 1 ohm. Every deck settles for three cycles and counts every window it runs. In the function benches the counter is rtl/window_counter.sv in Icarus through d_cosim, behind a kit buffer on each down-shifted bit. The power bench's replay run uses the routed counter as kit standard cells, clock tree included (Routed counter), so it simulates the logic that the flow lays out.
 
-All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit. At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
+All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns step limit. At ngspice's default truncation bound Gear order 2 and the trapezoidal rule stalled with "timestep too small" in many runs on the kit's PSP models, and so did every looser setting tried since, the trapezoidal rule at trtol 1 included, which stalled in 5 of 148 runs of a CI run (see doc/failures.md). Backward Euler at trtol 14, which the first channel used, ran every bench but costs about 1.7 times as much a window. ngspice drops trtol to 1 in any deck with XSPICE devices, and `set xtrtol=1` states that bound for the function benches.
 
 ### Receive channel and analog top
 
@@ -140,7 +140,7 @@ The analog top, spice/taycap.sp, is the receive channel (spice/channel.sp) with 
 
 ### Mutual mode
 
-The mutual bench (benches/mutual.sp, post script benches/mutual.py) runs the whole top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own, and 20 pF on each of the other rows. Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 scans the 50 pF column with row 0 twice and then the 10 pF column with row 0 once. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
+The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs the whole top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own, and 20 pF on each of the other rows. Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 is two ngspice runs that the command starts at once: the 50 pF column with row 0 twice, and the 10 pF column with row 0 once (deck scan 3), each from its own column reset; the command judges the 10 pF count against both 50 pF counts. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
 
 | Row | Figure | Limit | z-domain |
 |---|---|---|---|
@@ -182,7 +182,7 @@ The replay also measures each down-shifter's delay, from AVDD/2 at its input to 
 | tt | 43.02 uW | 1.603 uW | 44.62 uW | 7 | 2.28 | 177 s | 1217 s | CI (beside other runs) |
 | slow | 36.70 uW | 1.251 uW | 37.95 uW | 8 | 2.67 | 159 s | 1238 s | `signoff sim signoff/taycap.toml power --corner slow -j 1`, 2026-12-25, on the 9-bit counter and the receive channel of this commit's sources, with other work on the machine |
 
-The slow figures are the row "Down-shift delay at slow" of the results table. The routed counter grew from 141 to 280 cells with the 9-bit count, the mutual mode's windows and their pins, and the DVDD power at tt from 1.071 to about 1.6 uW, so the replay takes about 1,240 s where it took 900 to 1,000 s. The bench's time-out of 60 minutes is that run times 2.4, with room for the window run.
+The slow figures are the row "Down-shift delay at slow" of the results table. The routed counter grew from 141 to 280 cells with the 9-bit count, the mutual mode's windows and their pins, and the DVDD power at tt from 1.071 to about 1.6 uW, so the replay takes about 1,240 s where it took 900 to 1,000 s. The bench's time-out, 103 minutes, is its two runs at tt in the clean-clone CI of c1cf50f (42.6 minutes beside eight other runs) times 2.4.
 
 The excursion mends of commit 64d9789 raised the AVDD power at tt from 39.02 to 42.15 uW. One window of the power deck with each block on its own metered supply (scratch copies of the sources before and after the mends, `signoff sim` at tt, 2026-12-25) puts the whole rise in the phase generator:
 
@@ -309,7 +309,7 @@ The runs above were made on the channel before the excursion mends. In the CI ru
 
 On the redrawn core (CI of 41ae059) the code-2 fits are 0.7520 pF / 40.6 fF / 62.3 fF at tt, 0.8257 pF / 41.0 fF / 62.1 fF at slow and 0.6779 pF / 39.9 fF / 61.5 fF at fast, with an offset of -0.50 mV. The transistor counts from 10 to 50 pF are 12 10 7 5 3 0 0 0 0 at tt, 12 10 8 6 4 2 0 0 0 at slow and 11 9 6 4 1 0 0 0 0 at fast. The model agrees at every Cp but 35 pF at tt, where it gives 1 against the transistors' 0, so max_count_error is 1, 0 and 0 against the limit of 1, and least_separation is 1, 1 and 2. The 35 pF count sits on the offset's reading: with the same fits and an offset of -0.3, -0.2 or 0 mV in place of -0.5 mV the model gives 0 there (model_table.vvp run by hand on the CI fits, 2026-12-25), and the twelve-step search put the drawn trip near -0.20 mV (doc/failures.md), while the bench's search reads it to the nearest 0.5 mV. Over the eight codes at tt the fitted Cpy rises from 29.0 fF at code 0 to 61.7 fF at code 7 and Cpx stays between 62.2 and 63.7 fF. `make model-runs` on the same sources gave the same figures at every corner, and doc/count_tables.md and the plots come from it.
 
-With the mutual mode's receive channel and the sampler redrawn with its yref, zref and ph2z tracks (CI of eacd8c3), the code-2 fits are 0.7515 pF / 42.4 fF / 61.5 fF at tt, 0.8253 pF / 43.0 fF / 61.2 fF at slow and 0.6774 pF / 41.7 fF / 60.6 fF at fast, and the eleven-step search reads the drawn offset as -0.19, -0.25 and -0.19 mV. The transistor counts from 10 to 50 pF are 12 10 7 5 3 1 0 0 0 at tt, 12 10 8 6 4 2 0 0 0 at slow and 11 9 6 4 1 0 0 0 0 at fast. The model agrees at every Cp and corner but 10 pF at fast, where it gives 12 against the transistors' 11, so max_count_error is 0, 0 and 1 against the limit of 1, and least_separation is 1, 1 and 2. doc/count_tables.md and the plots still come from the model-runs of 36ce8e8, before the mutual mode; `make model-runs` was not run again.
+With the mutual mode's receive channel and the sampler redrawn with its yref, zref and ph2z tracks (CI of eacd8c3), the code-2 fits are 0.7515 pF / 42.4 fF / 61.5 fF at tt, 0.8253 pF / 43.0 fF / 61.2 fF at slow and 0.6774 pF / 41.7 fF / 60.6 fF at fast, and the eleven-step search reads the drawn offset as -0.19, -0.25 and -0.19 mV (offset deck, clock from the clk pin through 1 kohm with 5 ns edges). The transistor counts from 10 to 50 pF are 12 10 7 5 3 1 0 0 0 at tt, 12 10 8 6 4 2 0 0 0 at slow and 11 9 6 4 1 0 0 0 0 at fast. The model agrees at every Cp and corner but 10 pF at fast, where it gives 12 against the transistors' 11, so max_count_error is 0, 0 and 1 against the limit of 1, and least_separation is 1, 1 and 2. doc/count_tables.md and the plots still come from the model-runs of 36ce8e8, before the mutual mode; `make model-runs` was not run again.
 
 The core configuration also runs a short bench at tt alone, model_check (benches/model_check.py), so that a slip in the drawing can fail a figure of the model without the whole model bench. It runs the model's share run at code 2 on the drawn core, the offset deck on the drawn comparator and again on its schematic, and the model with the code-2 fit and the drawn offset (the other codes nominal, and not read). It prints the fitted Cs, Cpy and Cpx, both offsets and their difference, and the model's counts at 10, 20, 30 and 50 pF. Row model_fit_cpy holds the fitted Cpy to the 45 fF budget, and row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's. The offset deck's search reads the offset to 62.5 uV (Comparator offset, above). On the sources before the mutual mode, with the earlier seven-step search, it gave 0.7520 pF, 40.6 fF and 62.3 fF, offsets of -0.50 and +0.001 mV, and counts of 12, 7, 3 and 0, its three decks taking 123 s of one core (`signoff sim signoff/core.toml model_check --corner tt -j 1`, 2026-12-25). tests/test_model_check.py holds the script to a known fit, the sign of the offset difference and the failure of a missing or garbled run.
 
@@ -325,38 +325,38 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation; on another machine both scale by its own window, and the summed time is also held to 110 core-minutes for each core at the machine's own speed. The window took 174 s alone on this machine before the day's CI run (`make reference`, 2026-12-26; 145 s on 2026-12-25), so the budget is 62.6 minutes and 418 core-minutes. .ci/run scales its table of ngspice time by bench by that 174 s unless REFERENCE_WINDOW_S is set.
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation; on another machine both scale by its own window, and the summed time is also held to 110 core-minutes for each core at the machine's own speed. The window took 294 s alone on this machine before the CI run below (`make reference`, 2026-12-26, 22:28 UTC; 174 s earlier that day, 145 s on 2026-12-25), so the budget is 105.8 minutes and 705.6 core-minutes. On 2026-12-27 it took 281 s and then 278 s (budget 100.1 minutes and 667.2 core-minutes at 278 s). .ci/run scales its printed table by 174 s unless REFERENCE_WINDOW_S is set.
 
-The CI run of eacd8c3 (8 cores, 2026-12-26) printed this table. Core-minutes are each run's wall time, so they include the waits of the one run more than the cores; the CPU time of the whole CI was 597 core-minutes.
+The CI run of 1278e85 (8 cores, 2026-12-26) gave this table, here scaled by 294 s (`python3 scripts/run_times.py build/signoff --reference 294` on that run's folder). Core-minutes are each run's wall time, so they include the waits of the one run more than the cores; the CPU time of the whole CI was 1050 core-minutes. For about eight minutes, while its mutual bench's scan 1 and the power bench's replay ran, scratch layout builds on two cores ran beside it (doc/failures.md, Two layout builds at once).
 
 | Configuration | Bench | Runs | Windows | Core-minutes | Seconds a window | Per reference window |
 |---|---|---|---|---|---|---|
-| core | excursion | 9 | 0 | 6.4 |  |  |
-| core | faults | 3 | 0 | 2.1 |  |  |
-| core | model | 36 | 27 | 139.9 | 311 | 1.79 |
-| core | model_check | 3 | 0 | 2.0 |  |  |
-| core | offset | 90 | 0 | 17.7 |  |  |
-| core | pair | 3 | 6 | 21.8 | 218 | 1.25 |
-| core | sampler | 8 | 0 | 16.6 |  |  |
-| mutual | faults | 1 | 0 | 6.6 |  |  |
-| mutual | mutual | 3 | 5 | 135.1 | 1621 | 9.32 |
+| core | excursion | 9 | 0 | 12.8 |  |  |
+| core | faults | 3 | 0 | 4.2 |  |  |
+| core | model | 36 | 27 | 240.4 | 534 | 1.82 |
+| core | model_check | 3 | 0 | 4.5 |  |  |
+| core | offset | 90 | 0 | 26.5 |  |  |
+| core | pair | 3 | 6 | 38.7 | 387 | 1.32 |
+| core | sampler | 8 | 0 | 29.1 |  |  |
+| mutual | faults | 1 | 0 | 14.1 |  |  |
+| mutual | mutual | 3 | 5 | 260.5 | 3126 | 10.63 |
 | mutual | rxhold_loop | 6 | 0 | 0.1 |  |  |
-| mutual | txdrive | 4 | 0 | 0.6 |  |  |
-| mutual | whole | 1 | 1 | 6.7 | 403 | 2.31 |
-| taycap | excursion | 9 | 0 | 5.3 |  |  |
-| taycap | faults | 2 | 0 | 3.5 |  |  |
+| mutual | txdrive | 4 | 0 | 1.1 |  |  |
+| mutual | whole | 1 | 1 | 14.0 | 842 | 2.86 |
+| taycap | excursion | 9 | 0 | 9.5 |  |  |
+| taycap | faults | 2 | 0 | 5.4 |  |  |
 | taycap | noise | 3 | 0 | 0.0 |  |  |
-| taycap | offset | 90 | 0 | 12.0 |  |  |
-| taycap | pair | 19 | 38 | 121.2 | 191 | 1.10 |
-| taycap | power | 2 | 1 | 23.2 | 1393 | 8.01 |
-| taycap | ripple | 12 | 28 | 82.9 | 178 | 1.02 |
-| taycap | sampler | 14 | 0 | 22.9 |  |  |
-| taycap | table | 3 | 12 | 33.8 | 169 | 0.97 |
-| all | | 321 | 118 | 660.6 | | |
+| taycap | offset | 90 | 0 | 19.5 |  |  |
+| taycap | pair | 19 | 38 | 203.5 | 321 | 1.09 |
+| taycap | power | 2 | 1 | 47.0 | 2822 | 9.60 |
+| taycap | ripple | 12 | 28 | 141.8 | 304 | 1.03 |
+| taycap | sampler | 14 | 0 | 42.3 |  |  |
+| taycap | table | 3 | 12 | 54.8 | 274 | 0.93 |
+| all | | 321 | 118 | 1169.8 | | |
 
-The whole CI run took 5358 s (89.3 minutes) and 597 core-minutes of CPU time, with three scratch runs of one core each beside its last minutes (below); the same CI on a clean clone of f7c9d58, whose change is text only, ran alone in 5303 s (88.4 minutes) with 589 core-minutes, against the budget of 62.6 minutes and 418 core-minutes, so CI is over its budget and stays on signoff/pending (ci_time). The 110 core-minutes a core do not bind on 8 cores, but on 2 cores of this speed the same work would take about 300 minutes, past CI's 120-minute limit. The schematic configuration's rows took 5151 s, the mutual one's 4670 s and the core one's 4126 s, each beside the others. The mutual bench's windows cost 9.3 reference windows each, against about one for a window of the receive channel: a mutual window is 64 cycles with a settle of 48 before the first, and the whole top's 108 row-driver and 65 hold-buffer devices add to every Newton iteration. In scratch copies of the mutual bench's short run (scan 2, 28 us, tt, three side by side beside the last runs of that CI, 2026-12-26), the whole top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499, so the row drivers took about a third of the analysis time and a quarter of each iteration's cost.
+The whole CI run took 10216 s (170.3 minutes) and 1050 core-minutes of CPU time, against the budget of 105.8 minutes and 705.6 core-minutes and past CI's 120-minute limit, so CI is over its budget and stays on signoff/pending (ci_time). The same CI on f7c9d58 took 5303 s (88.4 minutes) and 589 core-minutes when the window cost 174 s. The schematic configuration's rows took 9129 s, the mutual one's 9230 s and the core one's 7096 s, each beside the others. One run alone was longer than the 120 minutes on this machine: the mutual bench's scan 1 (153.8 minutes; 50 pF twice and 10 pF once, each after a settle of 48 cycles), which is now two runs at once of 181 and 117 us (Mutual mode). The power bench's replay (41.8 minutes) starts only after the locked rows before it, so it ended the schematic configuration's rows. No full CI run was made after those two changes: a schedule of this table's runs puts CI at 148 minutes at this speed with the new shares of the cores (161 with the old), and within 120 minutes only where the window costs less than about 230 s (doc/failures.md, Window cost on a slower machine). The mutual configuration alone (`signoff run signoff/mutual.toml -j 3` on a clean clone of 5daf44a, 2026-12-27, at most four ngspice runs on 8 cores) gave the figures of the CI of 1278e85 again (the hold at 10 pF 0.791 mV against 0.792, every other figure equal, the 10 pF column's 64 decisions the same); scan 0 ran 80 minutes, scan 1's 50 pF deck 81 and its 10 pF deck 55.5, the rows 4857 s and the planted fault, which its row caught, 640 s; it ended SIGNOFF OPEN, with only mutual_hold_50pf open, as before. The mutual bench's windows cost 10.6 reference windows each, against about one for a window of the receive channel: a mutual window is 64 cycles with a settle of 48 before the first, and the whole top's 108 row-driver and 65 hold-buffer devices add to every Newton iteration. In scratch copies of the mutual bench's short run (scan 2, 28 us, tt, three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the whole top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499, so the row drivers took about a third of the analysis time and a quarter of each iteration's cost.
 
-Four attempts on the window's cost are recorded (doc/failures.md):
+Five attempts on the window's cost are recorded (doc/failures.md):
 
 | Attempt | Outcome |
 |---|---|
@@ -364,19 +364,20 @@ Four attempts on the window's cost are recorded (doc/failures.md):
 | 2. The stall in the StrongARM's PMOS studied (tool notes, section ngspice): a runaway Newton retry across the phase generator's timer-driven edges that ends in a NaN of the kit's junction model | no circuit change cures it; trtol stays at 1 |
 | 3. trtol 7 and xtrtol 7 after the excursion mends | the reference window ran in 142 s beside ten other runs, but the table deck stalled at every corner and the pair deck at tt and slow; not adopted |
 | 4. The mutual mode's blocks kept out of the self-mode benches, and the phase generator's sharpener and late phases out of the receive channel | one table window at tt in 164 s against 200 s with all of the mode in the channel (scratch runs side by side, 2026-12-25); kept |
+| 5. ngspice's settings on a slower machine: KLU, a ten times looser chgtol with and without a 2 ns step limit, and the trapezoidal rule at trtol 1 | KLU took twice as long; chgtol 1e-13 stalled in 2 to 5 of 8 of CI's runs; the trapezoidal rule ran a window in about a fifth less time with the same decisions but stalled in 5 of 148 runs of a clean-clone CI (2026-12-27); none adopted |
 
 ### Run order and cores
 
 `signoff run` starts the rows of the locked limits file first, in that file's order, then the configuration's own rows; a row's runs go in the order of its corners, a bench already run is not run again, and the planted faults come last (found with small configurations that log their starts, 2026-12-25). So neither the power bench nor the model corners can be started first, and the mutual mode's long runs, which are the project's own rows, would start only after every locked row. They run in a configuration of their own instead, beside the other two.
 
-- From three cores up the three configurations run side by side: the core configuration on a third of the cores (rounded up), the mutual one on a quarter (at least one) and the schematic one on the rest and one more. So one ngspice run more than the machine has cores can run at once: the schematic configuration's 300-odd core-minutes would otherwise set CI's length alone, and its runs are short enough that the extra one costs each run a share of a core rather than a queue.
+- From three cores up the three configurations run side by side: the core configuration on a third of the cores (rounded up), the mutual one on a third (rounded, at least one) and the schematic one on the rest of the cores and one more. The mutual bench's scan 1 is two ngspice runs that signoff counts as one. So on 8 cores up to 13 ngspice runs share the cores. The shares come from a schedule of the measured runs of the CI of 1278e85 (doc/failures.md, Window cost on a slower machine): the schematic configuration's power bench starts only after its other locked rows and the mutual rows are a few long runs, so both must start early, and a run that waits for a core in a queue delays CI more than one that shares a core.
 - The model bench is one run to signoff but runs MODEL_JOBS of its own decks at a time. `make signoff` sets it to a third of the core configuration's share, at least one, and gives signoff that share divided by it.
 - On one or two cores the configurations run one after the other on every core.
 
 | Cores | Configurations | Schematic, -j | Core, -j | Mutual, -j | Model decks at a time | Most ngspice runs at once |
 |---|---|---|---|---|---|---|
-| 2 | one after the other | 2 | 2 | 2 | 1 | 2 |
-| 8 | side by side | 4 | 3 | 2 | 1 | 9 |
-| 16 | side by side | 7 | 3 | 4 | 2 | 17 |
+| 2 | one after the other | 2 | 2 | 2 | 1 | 3 (the mutual bench's scan 1 beside another run) |
+| 8 | side by side | 6 | 3 | 3 | 1 | 13 |
+| 16 | side by side | 11 | 3 | 5 | 2 | 23 |
 
-Each bench's minutes, the time-out of one run, are its longest measured run times 2.4 for a machine that much slower, with the basis beside each value in the configurations.
+Each bench's minutes, the time-out of one run, are its longest measured run times 2.4 for a machine that much slower, and times 13/9 where that run shared 8 cores with nine runs and may now share them with 13, with the basis beside each value in the configurations.

@@ -60,11 +60,11 @@ Three kinds of figure appear side by side. **Schematic** figures come from the h
 | Separation of 15 and 21 pF | at least 2 | 3 | 2 | 3 | extracted, CI |
 | Separation of 15 and 21 pF, 16 mismatch samples | at least 2 | 2 in every sample | | | schematic, CI |
 | Least count difference of the best code, 5 pF steps 15 to 50 pF (stretch) | at least 1 | 1 | 1 | 2 | model, CI |
-| 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 | 0 | | schematic, CI |
+| 20 pF count shift, 50 mV ripple at 10 and 100 kHz | at most 1 | 0 at the phase run (the sine starting with the window); the shift depends on the phase | 0 at the phase run | | schematic, CI |
 | Comparator offset sigma, 30 samples | at most 10 mV | 4.38 mV | 4.48 mV | 4.27 mV | schematic, CI |
 | Comparator offset sigma, 30 samples | at most 10 mV | 3.26 mV | 3.27 mV | 3.29 mV | extracted, CI |
-| Comparator offset, no mismatch | | -0.19 mV | -0.25 mV | -0.19 mV | extracted, CI (model bench, 62.5 uV search) |
-| Comparator offset, no mismatch, drawn less schematic | within 1 mV at tt | -0.161 mV (-0.190 and -0.029) | | | extracted and schematic, CI (model_check) |
+| Comparator offset, no mismatch (offset deck, clock from the clk pin through 1 kohm with 5 ns edges) | | -0.19 mV | -0.25 mV | -0.19 mV | extracted, CI (model bench, 62.5 uV search) |
+| Comparator offset, no mismatch, drawn less schematic (offset deck, clock from the clk pin through 1 kohm with 5 ns edges) | within 1 mV at tt | -0.161 mV (-0.190 and -0.029) | | | extracted and schematic, CI (model_check) |
 | Lowest z, reset cycle and the shares after it, codes 0, 2, 7 | at least -300 mV | -91 mV | -72 mV | -110 mV | schematic, CI |
 | Lowest z, as above | at least -300 mV | -100 mV | -98 mV | -106 mV | extracted, CI |
 | Highest preamp output above AVDD, codes 0, 2, 7 | at most 300 mV | -298 mV | -507 mV | -81 mV | schematic, CI |
@@ -115,7 +115,7 @@ The excursion mends' 3.1 uW are the phase generator's: a run with ph2 rising in 
 
 ## Comparator
 
-The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.38, 4.48 and 4.27 mV at tt, slow and fast (CI), against 10 mV, and the extracted comparator's is 3.26, 3.27 and 3.29 mV (CI). The search closes on a 62.5 uV bracket. Without mismatch the schematic reads -0.029 mV at tt and the extracted comparator -0.19, -0.25 and -0.19 mV at tt, slow and fast (CI). Row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's at tt, both run in the same bench (model_check). Before the redraw, which gave every matched net the same neighbours and both quads their dummies, the drawn comparator tripped 1.5 mV below vth.
+The offset is untrimmed. The schematic's sigma over 30 mismatch samples is 4.38, 4.48 and 4.27 mV at tt, slow and fast (CI), against 10 mV, and the extracted comparator's is 3.26, 3.27 and 3.29 mV (CI). The search closes on a 62.5 uV bracket. Without mismatch (offset deck, clock from the clk pin through 1 kohm with 5 ns edges) the schematic reads -0.029 mV at tt and the extracted comparator -0.19, -0.25 and -0.19 mV at tt, slow and fast (CI). Row comparator_offset_drawn holds the drawn offset within 1 mV of the schematic's at tt, both run in the same bench (model_check). The drawn comparator's trip moves with its clock edge. Clocked by the phase generator's clkc, as in the channel, it lies more than 1 mV below the schematic's at tt and fails the 1 mV bar of comparator_offset_drawn, which the offset deck's clock meets. Before the redraw, which gave every matched net the same neighbours and both quads their dummies, the drawn comparator tripped 1.5 mV below vth in the offset deck.
 
 Each preamp output carries a 100 fF MIM to avss, which takes the charge that the StrongARM's reset kicks back through its input devices. Without them the outputs rose up to 1.16 V above AVDD at fast, and with them they stay below AVDD at every corner and code (excursion bench, CI).
 

@@ -199,3 +199,27 @@ The hold buffer leaves RX and y alternately above and below the tracked x at the
 | 60 uA, 4 pF | the same | 5.93 mV | | over 400 uW |
 
 A small-signal reading of the loop (unity gain 1.1 to 1.4 MHz at 50 pF) would settle a 64 mV kick to about 1 mV in that time, so the buffer's large-signal response, not its bandwidth, sets the error; the run that shows where was not made. The first, auto-zeroed buffer, whose tail rose to 20 uA through a 1:5 mirror in ph1 only, held 50 pF within 0.43 mV on its own bench, but cost too much simulation time in the channel (above). The row stays on signoff/pending with its best figure; the 40 uA buffer is kept, as it meets the power row and every other mutual row at tt.
+
+## Two benches ran out of time on a slower machine
+
+In the clean-clone CI of c1cf50f (8 cores, 2026-12-26, a reference window of 235 s before the run), the model_check bench had not finished its share deck at tt after its 4 minutes, so rows model_fit_cpy and comparator_offset_drawn got no value and the planted fault on the drawn core could not be judged; the whole bench took 15.2 of its 16 minutes. Both limits came from runs on machines whose window cost 145 to 157 s, with fewer runs beside them. They now come from that CI's runs times 2.4 (README, Run time): 10 minutes for model_check and 37 for whole. The same CI's runs set the other benches whose minutes were below that product: the mutual, model, power, ripple, pair and the core's excursion benches.
+
+## Two layout builds at once removed each other's kit files
+
+In the clean-clone CI of 1278e85 the planted fault output_via_missing failed to build: its copy's `make gds` stopped on a missing /tmp/pnpMPA_code_pre.py. The kit's cell library writes each of its cells' preprocessed source under a fixed name in the temp folder and removes it once loaded, and the two faults' copies built their layouts at the same time. Two copies of the tree building at once, the second started 0 to 0.75 s after the first, hit the missing file once in 26 pairs; with each klayout run given a temp folder of its own (Makefile), none did in 40 pairs, and both cells came out the same as before (klayout's layout compare, 2026-12-27).
+
+## Window cost on a slower machine
+
+The reference window took 281 s alone on 2026-12-27 before any other work (`make reference`) and 278 s an hour later, against 174 s on the machine of the last landing. The clean-clone CI of 1278e85 spent 1050 core-minutes of CPU at a 294 s window, so on 8 cores no order of its runs could end within CI's 120 minutes at that speed. A profile of 5 us of the table deck at tt (`perf record`, scratch copy) put 53 % of the time in the kit's PSP evaluation and 13 % in the maths library under it; a cycle took about 1,000 accepted steps, some 600 of them inside five spans of about a nanosecond at the phase generator's edges, where steps fall to 3 to 6 ps. The kit's buffers behind the down-shifters set none of that: the same stretch without them took the same steps within 3 %.
+
+Settings tried on scratch copies of the CI's decks (2026-12-27, up to nine runs side by side on 8 cores; seconds compare within a line only):
+
+| Setting | Result |
+|---|---|
+| `.option klu` | 105 s for 8 us of the table deck against 51 s with the decks' own solver (Sparse here), 64,378 Newton iterations against 38,062 |
+| chgtol 1e-13 (ten times the default) | 8 us of the table deck in 30 s against 48 s, one table window's 32 decisions the same and Vx within 0.06 mV; but 5 of 8 of the CI's runs stalled with "timestep too small" (table at slow and fast, ripple at slow, the model bench's first scan at slow, the power replay); 3e-13 and 1e-12 stalled within 2 us |
+| chgtol 1e-13 with a 2 ns step limit | 2 of the same 8 runs stalled (the model scan at slow, the power replay) |
+| trapezoidal rule with chgtol 1e-13 | stalled in the table window at 20 us and in the mutual bench at 6 us |
+| trapezoidal rule, reltol 1e-4, trtol 1 | 8 us of the table deck in 35 s against 48 s for Gear order 2 side by side, 12 us of the mutual bench in 229 s against 258 s; one table window's 32 decisions the same and Vx within 6 uV. The same 8 of the CI's runs (table at slow and fast, pair at slow, ripple at slow and 10 kHz, the model bench's first scan at slow, the core's pair at fast, the whole top at tt, the power replay at tt) ran side by side without a stall, all 768 decisions of the seven window runs and every count the same as in the CI of 1278e85, margins within 0.014 mV, and the replay's DVDD power 1.605 uW against 1.603. But in the clean-clone CI of cd9f90b at this setting, 5 of the first 148 runs stalled: the model bench's scans 1 and 2 and share 2 at slow and the core's pair at slow (extracted core), and pair sample 15 at tt (schematic). That CI was stopped after 70 minutes and the setting taken back |
+
+So the benches stay at Gear order 2, reltol 1e-4 and trtol 1, and no setting tried reaches CI's 120 minutes on this machine. Two changes to the order of the runs stay, as they change no figure. The mutual bench's scan 1 ran the 50 pF column and then the 10 pF column in one run of 295 us, 153.8 minutes in the CI of 1278e85; its columns now run at once as two decks of 181 and 117 us under one command (benches/mutual.py), each from its own column reset. And the configurations' shares of the cores come from a schedule of that CI's measured runs (each run's CPU time taken as its wall time times its share of the cores while it ran, the queues in signoff's order, faults after rows). That schedule reproduces the measured end (168.4 minutes against 167.9 for the last run), ends at 161 minutes with the split scan and the old shares, and at 148 minutes with six schematic, three core and three mutual runs at once (up to 13 ngspice runs on 8 cores), all at that CI's speed: so CI ends within 120 minutes only where the window costs less than about 230 s. These are estimates of a model of the schedule, not runs.
