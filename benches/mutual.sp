@@ -4,16 +4,52 @@ taycap mutual: RX columns with a settle and 64-cycle windows, code 3
 * column scan's rows take both runs (benches/mutual.py). scan 2 runs 24 cycles of the 10 pF
 * column and reads the hold over its last 12. Every scan starts with a column reset.
 .param scan=0
-.include ../spice/taycap.sp
+.include ../spice/channel.sp
+.include ../spice/rxhold.sp
+.include ../spice/latephase.sp
+.include ../spice/txdrive.sp
 .include bench_sources.inc
 .include logic_pins.inc
+
+* THE ANALOG TOP WITH TWO ROWS
+* spice/taycap.sp with rows 0 and 1 of its eight row drivers, the two that the scans drive:
+* the channel, the hold buffer, the late phases and the drivers' control block are the
+* top's own, wired as there. Rows 2 to 7 stay idle in every scan, so only their inputs
+* are kept, as the load they put on fire and on the row decode. Each is the charge that
+* the six idle txrow blocks draw over a full 3.3 V edge at tt (rows 2 to 7 alone with 1 ns
+* edges and row 0 selected, 2026-12-27): 73.2 fC on fire, 22.2 fF, and 62.7 fC on row0 or
+* row0_n, 19.0 fF for three inputs, 6.3 fF an input. Scan 2 at tt took 665 s so against
+* 785 s with all eight rows, and held within 0.793 mV against 0.791 (signoff sim, both
+* beside each other, 2026-12-27).
+.subckt taycap_rows01 e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode row0 row1 row2
++ tx0 tx1 dout clkout rstout avdd avss dvdd dvss
+xchan e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode hold ph2z_late
++ x d ph1 ph1b ph2 ph2b dout clkout rstout avdd avss dvdd dvss channel
+xrxh x e0 e1 e2 e3 hold sel0 sel1 ph1 ph1b ph2 ph2b mode ibias avdd avss rxhold
+xlate ph1 ph2 mode ph1_late ph2_late ph2z_late avdd avss latephase
+xcontrol fire row0 row0_n row1 row1_n row2 row2_n d ph1_late ph2_late mode avdd avss txcontrol
+xrow0 tx0 fire row2_n row1_n row0_n avdd avss txrow
+xrow1 tx1 fire row2_n row1_n row0 avdd avss txrow
+xcwh hold avss cparasitic c=5f
+xcwt x avss cparasitic c=4f
+xcwd d avss cparasitic c=4f
+* rows 2 to 7: fire six times; row0 in rows 3, 5 and 7, row0_n in 2, 4 and 6, row1 in
+* 2, 3, 6 and 7, row1_n in 4 and 5, row2 in 4 to 7, row2_n in 2 and 3
+xidle_fire fire avss cparasitic c=22.2f
+xidle_row0 row0 avss cparasitic c=19.0f
+xidle_row0_n row0_n avss cparasitic c=19.0f
+xidle_row1 row1 avss cparasitic c=25.2f
+xidle_row1_n row1_n avss cparasitic c=12.6f
+xidle_row2 row2 avss cparasitic c=25.2f
+xidle_row2_n row2_n avss cparasitic c=12.6f
+.ends taycap_rows01
 
 * MUTUAL MODE AT CODE 3
 * These follow the includes, whose defaults they replace: the last definition holds.
 .param mode=1 mutual=1 window_length=64 code=3 threshold=32
 .param reset_period=178u
 xtop e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode row0 row1 row2
-+ tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 dout clkout rstout avdd 0 dvdd 0 taycap
++ tx0 tx1 dout clkout rstout avdd 0 dvdd 0 taycap_rows01
 .include counter_cosim.inc
 
 * RX COLUMNS
@@ -24,8 +60,7 @@ ce2 e2 0 50p
 ce3 e3 0 20p
 
 * TX ROWS
-* Rows 0 and 1 cross every column, with 20 pF of their own. The other rows load their
-* drivers only.
+* Rows 0 and 1 cross every column, with 20 pF of their own.
 ctx0 tx0 0 20p
 cm00 tx0 e0 2p
 cm01 tx0 e1 2p
@@ -36,12 +71,6 @@ cm10 tx1 e0 1.7p
 cm11 tx1 e1 1.7p
 cm12 tx1 e2 1.7p
 cm13 tx1 e3 1.7p
-ctx2 tx2 0 20p
-ctx3 tx3 0 20p
-ctx4 tx4 0 20p
-ctx5 tx5 0 20p
-ctx6 tx6 0 20p
-ctx7 tx7 0 20p
 
 * TX ROW
 * Row 0 throughout, but for scan 0's second window, whose row 1 is chosen in the ph1 of its

@@ -1,4 +1,21 @@
 .subckt txdrive tx0 tx1 tx2 tx3 tx4 tx5 tx6 tx7 row0 row1 row2 d ph1_late ph2_late mode avdd avss
+* Eight rows of the same driver under one control block. Row k's NAND takes each bit of k
+* from the row pin where the bit is 1 and from its inverse where it is 0.
+xcontrol fire row0 row0_n row1 row1_n row2 row2_n d ph1_late ph2_late mode avdd avss txcontrol
+xrow0 tx0 fire row2_n row1_n row0_n avdd avss txrow
+xrow1 tx1 fire row2_n row1_n row0 avdd avss txrow
+xrow2 tx2 fire row2_n row1 row0_n avdd avss txrow
+xrow3 tx3 fire row2_n row1 row0 avdd avss txrow
+xrow4 tx4 fire row2 row1_n row0_n avdd avss txrow
+xrow5 tx5 fire row2 row1_n row0 avdd avss txrow
+xrow6 tx6 fire row2 row1 row0_n avdd avss txrow
+xrow7 tx7 fire row2 row1 row0 avdd avss txrow
+.ends txdrive
+
+* CONTROL
+* The mode inverse, the decision's gate, the row pulse latch and the row decode, shared by
+* every row.
+.subckt txcontrol fire row0 row0_n row1 row1_n row2 row2_n d ph1_late ph2_late mode avdd avss
 
 * MODE
 xmode_n_p mode_n mode avdd avdd sg13_hv_pmos w=0.3u l=0.4u                    $ minimum, static pin
@@ -40,107 +57,25 @@ xrow1_n_n row1_n row1 avss avss sg13_hv_nmos w=0.3u l=0.45u
 xrow2_n_p row2_n row2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
 xrow2_n_n row2_n row2 avss avss sg13_hv_nmos w=0.3u l=0.45u
 
-* DRIVERS
+* WIRE LOAD
+xfire_wire fire avss cparasitic c=10f                                         $ runs past all eight rows
+.ends txcontrol
+
+* ROW DRIVER
 * Each row is a NAND4 of fire and its row code into one large inverter. The NAND's edges
 * of about 1 ns keep the output pair's overlap short. An idle row and every row in self
 * mode are held at 0 by the output nmos.
-xdrive0_p0 drive0 fire avdd avdd sg13_hv_pmos w=1u l=0.4u                 $ pulls the output gates up in 1 ns
-xdrive0_p1 drive0 row2_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive0_p2 drive0 row1_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive0_p3 drive0 row0_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive0_n0 drive0 fire drive0_s1 avss sg13_hv_nmos w=2u l=0.45u   $ four in series, 1 ns into 120 fF
-xdrive0_n1 drive0_s1 row2_n drive0_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive0_n2 drive0_s2 row1_n drive0_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive0_n3 drive0_s3 row0_n avss avss sg13_hv_nmos w=2u l=0.45u
-xtx0_p tx0 drive0 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ 50 pF in 22 ns at slow, 27 ns at ss and 85 C
-xtx0_n tx0 drive0 avss avss sg13_hv_nmos w=15u l=0.45u ng=4         $ 50 pF in 21 ns at slow, about 100 ohm on a held row
-
-xdrive1_p0 drive1 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive1_p1 drive1 row2_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive1_p2 drive1 row1_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive1_p3 drive1 row0 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive1_n0 drive1 fire drive1_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive1_n1 drive1_s1 row2_n drive1_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive1_n2 drive1_s2 row1_n drive1_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive1_n3 drive1_s3 row0 avss avss sg13_hv_nmos w=2u l=0.45u
-xtx1_p tx1 drive1 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx1_n tx1 drive1 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive2_p0 drive2 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive2_p1 drive2 row2_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive2_p2 drive2 row1 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive2_p3 drive2 row0_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive2_n0 drive2 fire drive2_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive2_n1 drive2_s1 row2_n drive2_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive2_n2 drive2_s2 row1 drive2_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive2_n3 drive2_s3 row0_n avss avss sg13_hv_nmos w=2u l=0.45u
-xtx2_p tx2 drive2 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx2_n tx2 drive2 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive3_p0 drive3 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive3_p1 drive3 row2_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive3_p2 drive3 row1 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive3_p3 drive3 row0 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive3_n0 drive3 fire drive3_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive3_n1 drive3_s1 row2_n drive3_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive3_n2 drive3_s2 row1 drive3_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive3_n3 drive3_s3 row0 avss avss sg13_hv_nmos w=2u l=0.45u
-xtx3_p tx3 drive3 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx3_n tx3 drive3 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive4_p0 drive4 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive4_p1 drive4 row2 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive4_p2 drive4 row1_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive4_p3 drive4 row0_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive4_n0 drive4 fire drive4_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive4_n1 drive4_s1 row2 drive4_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive4_n2 drive4_s2 row1_n drive4_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive4_n3 drive4_s3 row0_n avss avss sg13_hv_nmos w=2u l=0.45u
-xtx4_p tx4 drive4 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx4_n tx4 drive4 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive5_p0 drive5 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive5_p1 drive5 row2 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive5_p2 drive5 row1_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive5_p3 drive5 row0 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive5_n0 drive5 fire drive5_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive5_n1 drive5_s1 row2 drive5_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive5_n2 drive5_s2 row1_n drive5_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive5_n3 drive5_s3 row0 avss avss sg13_hv_nmos w=2u l=0.45u
-xtx5_p tx5 drive5 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx5_n tx5 drive5 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive6_p0 drive6 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive6_p1 drive6 row2 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive6_p2 drive6 row1 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive6_p3 drive6 row0_n avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive6_n0 drive6 fire drive6_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive6_n1 drive6_s1 row2 drive6_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive6_n2 drive6_s2 row1 drive6_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive6_n3 drive6_s3 row0_n avss avss sg13_hv_nmos w=2u l=0.45u
-xtx6_p tx6 drive6 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx6_n tx6 drive6 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-xdrive7_p0 drive7 fire avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive7_p1 drive7 row2 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive7_p2 drive7 row1 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive7_p3 drive7 row0 avdd avdd sg13_hv_pmos w=1u l=0.4u
-xdrive7_n0 drive7 fire drive7_s1 avss sg13_hv_nmos w=2u l=0.45u
-xdrive7_n1 drive7_s1 row2 drive7_s2 avss sg13_hv_nmos w=2u l=0.45u
-xdrive7_n2 drive7_s2 row1 drive7_s3 avss sg13_hv_nmos w=2u l=0.45u
-xdrive7_n3 drive7_s3 row0 avss avss sg13_hv_nmos w=2u l=0.45u
-xtx7_p tx7 drive7 avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8          $ as row 0
-xtx7_n tx7 drive7 avss avss sg13_hv_nmos w=15u l=0.45u ng=4
-
-* WIRE LOADS
-xfire_wire fire avss cparasitic c=10f                                         $ runs past all eight rows
-xtx0_wire tx0 avss cparasitic c=30f                                          $ wide route to the row pad
-xtx1_wire tx1 avss cparasitic c=30f
-xtx2_wire tx2 avss cparasitic c=30f
-xtx3_wire tx3 avss cparasitic c=30f
-xtx4_wire tx4 avss cparasitic c=30f
-xtx5_wire tx5 avss cparasitic c=30f
-xtx6_wire tx6 avss cparasitic c=30f
-xtx7_wire tx7 avss cparasitic c=30f
-
-.ends txdrive
+* a2, a1 and a0 are the row's code bits from the decode, high for this row.
+.subckt txrow tx fire a2 a1 a0 avdd avss
+xdrive_p0 drive fire avdd avdd sg13_hv_pmos w=1u l=0.4u                   $ pulls the output gates up in 1 ns
+xdrive_p1 drive a2 avdd avdd sg13_hv_pmos w=1u l=0.4u
+xdrive_p2 drive a1 avdd avdd sg13_hv_pmos w=1u l=0.4u
+xdrive_p3 drive a0 avdd avdd sg13_hv_pmos w=1u l=0.4u
+xdrive_n0 drive fire drive_s1 avss sg13_hv_nmos w=2u l=0.45u              $ four in series, 1 ns into 120 fF
+xdrive_n1 drive_s1 a2 drive_s2 avss sg13_hv_nmos w=2u l=0.45u
+xdrive_n2 drive_s2 a1 drive_s3 avss sg13_hv_nmos w=2u l=0.45u
+xdrive_n3 drive_s3 a0 avss avss sg13_hv_nmos w=2u l=0.45u
+xtx_p tx drive avdd avdd sg13_hv_pmos w=44u l=0.4u ng=8                   $ 50 pF in 22 ns at slow, 27 ns at ss and 85 C
+xtx_n tx drive avss avss sg13_hv_nmos w=15u l=0.45u ng=4                  $ 50 pF in 21 ns at slow, about 100 ohm on a held row
+xtx_wire tx avss cparasitic c=30f                                         $ wide route to the row pad
+.ends txrow

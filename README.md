@@ -140,7 +140,7 @@ The analog top, spice/taycap.sp, is the receive channel (spice/channel.sp) with 
 
 ### Mutual mode
 
-The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs the whole top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own, and 20 pF on each of the other rows. Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 is two ngspice runs that the command starts at once: the 50 pF column with row 0 twice, and the 10 pF column with row 0 once (deck scan 3), each from its own column reset; the command judges the 10 pF count against both 50 pF counts. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
+The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs the analog top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, and TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own. It is the short deck of the architecture (Mutual-capacitance mode): the scans drive rows 0 and 1 only, so the deck's top (taycap_rows01) is spice/taycap.sp with the row drivers' control block (txcontrol) and rows 0 and 1 (txrow) of the eight, and the six idle rows' inputs stand as the load that they put on fire and on the row decode, 22.2 fF on fire and 6.3 fF an input on the decode lines. Those are the charges that the six idle txrow blocks drew over a 3.3 V edge at tt with 1 ns edges and row 0 selected (73.2 fC on fire, 62.7 fC on row0 or row0_n; scratch deck, 2026-12-27). The whole bench runs the top with all eight drivers. Side by side at tt, scan 2 took 665 s on this top against 785 s on the whole top, with a hold of 0.793 mV against 0.791 (`signoff sim signoff/mutual.toml mutual --at scan=2`, 2026-12-27). Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 is two ngspice runs that the command starts at once: the 50 pF column with row 0 twice, and the 10 pF column with row 0 once (deck scan 3), each from its own column reset; the command judges the 10 pF count against both 50 pF counts. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
 
 | Row | Figure | Limit | z-domain |
 |---|---|---|---|
@@ -152,7 +152,7 @@ The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs 
 
 The z-domain counts come from the architecture's leak-free transfer with the sampler bench's Cs at code 3 (0.9987 pF), 30 fF on y, 200 fF on x, x from 0 at the column reset, a settle of 48 cycles and M = 64. The rows hold at tt only while the mode is a first cut; the slow and fast corners, the Cm range, the buffer's offset under mismatch and the model's mutual rows stand on signoff/pending.
 
-The row drivers have a bench of their own (benches/txdrive.sp): eight rows of `crow` each, with 2 pF to a common floating 10 pF column, decisions 1 0 0 0 1 0 1 0 over eight cycles, a row change and a fall into self mode. It prints the worse 10 to 90 % rise and fall of the selected row (rows txdrive_edges and txdrive_fall, 30 ns at slow into 50 pF), the largest excursion of a row held at 0 (txdrive_held_rows, 50 mV) and the cycles in which the selected row did not follow the decision (txdrive_wrong_edges, 0).
+spice/txdrive.sp is one control block (txcontrol: the mode inverse, the gate on d, the row pulse latch and the row decode) and eight rows of one driver (txrow); the txdrive bench gave the same figures at tt, slow and fast with its eight rows written out in one subcircuit and as eight txrow blocks (signoff sim, 2026-12-27). The row drivers have a bench of their own (benches/txdrive.sp): eight rows of `crow` each, with 2 pF to a common floating 10 pF column, decisions 1 0 0 0 1 0 1 0 over eight cycles, a row change and a fall into self mode. It prints the worse 10 to 90 % rise and fall of the selected row (rows txdrive_edges and txdrive_fall, 30 ns at slow into 50 pF), the largest excursion of a row held at 0 (txdrive_held_rows, 50 mV) and the cycles in which the selected row did not follow the decision (txdrive_wrong_edges, 0).
 
 ### Stability and start-up
 
