@@ -319,7 +319,7 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ### Routed counter
 
-`make flow` (or the flow bench) runs flow/run.sh: the kit's stock OpenROAD flow for ihp-sg13g2 from its own folder, with every result under build/flow, then the kit's minimal KLayout deck on the GDS. The flow repairs at the slow and fast corners at once. The figures are then taken from the routed database with its extracted SPEF, in OpenSTA with one corner loaded at a time and a 5 % derate on every delay. The constraints give the shifted clock its 1 us period (the counter acts on the falling edge), and d and rst up to 50 ns of skew either way against it, as each down-shifter takes up to 50 ns at slow. threshold and rst_n are static, and the outputs carry 50 fF. The violation count adds the router's markers, the antenna checker's nets, the KLayout markers and the slew, capacitance and fanout violators at both corners. The deck's global density and coverage rules are counted apart and left out, because they apply to the chip after fill: the bare 112 um block breaks all 15 of them. The whole run takes about 2 minutes on 2 cores.
+`make flow` (or the flow bench) runs flow/run.sh: the kit's stock OpenROAD flow for ihp-sg13g2 from its own folder, with every result under build/flow, then the kit's minimal KLayout deck on the GDS. The flow repairs at the slow and fast corners at once. The figures are then taken from the routed database with its extracted SPEF, in OpenSTA with one corner loaded at a time and a 5 % derate on every delay. The constraints give the shifted clock its 1 us period (the counter acts on the falling edge), and d and rst up to 50 ns of skew either way against it, as each down-shifter takes up to 50 ns at slow. threshold and rst_n are static, and the outputs carry 50 fF. The violation count adds the router's markers, the antenna checker's nets, the KLayout markers and the slew, capacitance and fanout violators at both corners. The deck's global density and coverage rules are counted apart and left out, because they apply to the chip after fill: the bare 112 um block breaks all 15 of them. The whole run takes about 2 minutes on 2 cores (140 s on 2026-12-27 at a 295 s reference window, alone).
 
 `make rtl` runs the same flow as far as the routed database (`flow/run.sh netlist`, about a minute on 2 cores) and copies OpenROAD's netlist of every placed cell to build/rtl/window_counter_routed.v, because the flow bench clears its results under build/flow. scripts/gates_to_spice.py turns it into the power bench's subcircuit (build/rtl/window_counter_gates.sp) with the kit's SPICE pin order. The routed block of the CI run of eacd8c3 has 280 cells against the 210 of synthesis (the flow's 1_2_yosys.v): 30 flip-flops, 9 sg13g2_buf_4 of the clock tree, 48 sg13g2_inv_1 (the clock inverter cloned for the flip-flops among them) and 36 sg13g2_buf_1, most of them on the 27 pins besides clk. Cells without devices are left out, which are the fill cells (1,812 in that run). Decap and antenna cells would be kept, as they have devices, but the flow places none: fill goes in without decaps (flow/config.mk), the kit's flow inserts no tap cells and the router left no antenna to repair. In the run of 2026-12-25 the netlist after clock-tree synthesis and the routed one held the same cells and nets, and two runs of the flow gave the same netlist.
 
@@ -327,36 +327,40 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation; on another machine both scale by its own window, and the summed time is also held to 110 core-minutes for each core at the machine's own speed. The window took 294 s alone on this machine before the CI run below (`make reference`, 2026-12-26, 22:28 UTC; 174 s earlier that day, 145 s on 2026-12-25), so the budget is 105.8 minutes and 705.6 core-minutes. On 2026-12-27 it took 281 s and then 278 s (budget 100.1 minutes and 667.2 core-minutes at 278 s). .ci/run scales its printed table by 174 s unless REFERENCE_WINDOW_S is set.
 
-The CI run of 1278e85 (8 cores, 2026-12-26) gave this table, here scaled by 294 s (`python3 scripts/run_times.py build/signoff --reference 294` on that run's folder). Core-minutes are each run's wall time, so they include the waits of the one run more than the cores; the CPU time of the whole CI was 1050 core-minutes. For about eight minutes, while its mutual bench's scan 1 and the power bench's replay ran, scratch layout builds on two cores ran beside it (doc/failures.md, Two layout builds at once).
+Commits 1278e85, c1cf50f, cd9f90b and 5daf44a, named here and in doc/failures.md, were states whose CI ran past 120 minutes and never reached main; their changes are in commit b0d5a6f. On 2026-12-27 at 11:00 UTC the window took 295 s alone (`make reference`, a machine of 8 Intel Xeon cores at 2.0 GHz), so the budget is 106.2 minutes and 708 core-minutes.
+
+The clean-clone CI of 3a76a11 (8 cores, 2026-12-27, empty HOME, the shared folder read-only, nothing else on the machine) gave this table, scaled by 295 s (`python3 scripts/run_times.py build/signoff --reference 295` on that run's folder). Core-minutes are each run's wall time, so with up to 13 ngspice runs on 8 cores they include the waits of the runs beyond the cores; the CPU time of the whole CI was 1212 core-minutes.
 
 | Configuration | Bench | Runs | Windows | Core-minutes | Seconds a window | Per reference window |
 |---|---|---|---|---|---|---|
-| core | excursion | 9 | 0 | 12.8 |  |  |
-| core | faults | 3 | 0 | 4.2 |  |  |
-| core | model | 36 | 27 | 240.4 | 534 | 1.82 |
-| core | model_check | 3 | 0 | 4.5 |  |  |
-| core | offset | 90 | 0 | 26.5 |  |  |
-| core | pair | 3 | 6 | 38.7 | 387 | 1.32 |
-| core | sampler | 8 | 0 | 29.1 |  |  |
-| mutual | faults | 1 | 0 | 14.1 |  |  |
-| mutual | mutual | 3 | 5 | 260.5 | 3126 | 10.63 |
-| mutual | rxhold_loop | 6 | 0 | 0.1 |  |  |
-| mutual | txdrive | 4 | 0 | 1.1 |  |  |
-| mutual | whole | 1 | 1 | 14.0 | 842 | 2.86 |
-| taycap | excursion | 9 | 0 | 9.5 |  |  |
-| taycap | faults | 2 | 0 | 5.4 |  |  |
+| core | excursion | 9 | 0 | 11.5 |  |  |
+| core | faults | 3 | 0 | 3.4 |  |  |
+| core | model | 36 | 27 | 354.8 | 789 | 2.67 |
+| core | model_check | 3 | 0 | 3.5 |  |  |
+| core | offset | 90 | 0 | 51.2 |  |  |
+| core | pair | 3 | 6 | 64.2 | 642 | 2.18 |
+| core | sampler | 8 | 0 | 25.7 |  |  |
+| mutual | faults | 1 | 0 | 13.7 |  |  |
+| mutual | mutual | 4 | 5 | 356.2 | 4274 | 14.49 |
+| mutual | rxhold_loop | 6 | 0 | 0.2 |  |  |
+| mutual | txdrive | 4 | 0 | 2.1 |  |  |
+| mutual | whole | 1 | 1 | 22.7 | 1364 | 4.62 |
+| taycap | excursion | 9 | 0 | 12.3 |  |  |
+| taycap | faults | 2 | 0 | 5.2 |  |  |
 | taycap | noise | 3 | 0 | 0.0 |  |  |
-| taycap | offset | 90 | 0 | 19.5 |  |  |
-| taycap | pair | 19 | 38 | 203.5 | 321 | 1.09 |
-| taycap | power | 2 | 1 | 47.0 | 2822 | 9.60 |
-| taycap | ripple | 12 | 28 | 141.8 | 304 | 1.03 |
-| taycap | sampler | 14 | 0 | 42.3 |  |  |
-| taycap | table | 3 | 12 | 54.8 | 274 | 0.93 |
-| all | | 321 | 118 | 1169.8 | | |
+| taycap | offset | 90 | 0 | 33.8 |  |  |
+| taycap | pair | 19 | 38 | 340.6 | 538 | 1.82 |
+| taycap | power | 2 | 1 | 46.6 | 2795 | 9.48 |
+| taycap | ripple | 12 | 28 | 235.5 | 505 | 1.71 |
+| taycap | sampler | 14 | 0 | 65.7 |  |  |
+| taycap | table | 3 | 12 | 99.5 | 498 | 1.69 |
+| all | | 322 | 118 | 1748.4 | | |
 
-The whole CI run took 10216 s (170.3 minutes) and 1050 core-minutes of CPU time, against the budget of 105.8 minutes and 705.6 core-minutes and past CI's 120-minute limit, so CI is over its budget and stays on signoff/pending (ci_time). The same CI on f7c9d58 took 5303 s (88.4 minutes) and 589 core-minutes when the window cost 174 s. The schematic configuration's rows took 9129 s, the mutual one's 9230 s and the core one's 7096 s, each beside the others. One run alone was longer than the 120 minutes on this machine: the mutual bench's scan 1 (153.8 minutes; 50 pF twice and 10 pF once, each after a settle of 48 cycles), which is now two runs at once of 181 and 117 us (Mutual mode). The power bench's replay (41.8 minutes) starts only after the locked rows before it, so it ended the schematic configuration's rows. No full CI run was made after those two changes: a schedule of this table's runs puts CI at 148 minutes at this speed with the new shares of the cores (161 with the old), and within 120 minutes only where the window costs less than about 230 s (doc/failures.md, Window cost on a slower machine). The mutual configuration alone (`signoff run signoff/mutual.toml -j 3` on a clean clone of 5daf44a, 2026-12-27, at most four ngspice runs on 8 cores) gave the figures of the CI of 1278e85 again (the hold at 10 pF 0.791 mV against 0.792, every other figure equal, the 10 pF column's 64 decisions the same); scan 0 ran 80 minutes, scan 1's 50 pF deck 81 and its 10 pF deck 55.5, the rows 4857 s and the planted fault, which its row caught, 640 s; it ended SIGNOFF OPEN, with only mutual_hold_50pf open, as before. The mutual bench's windows cost 10.6 reference windows each, against about one for a window of the receive channel: a mutual window is 64 cycles with a settle of 48 before the first, and the whole top's 108 row-driver and 65 hold-buffer devices add to every Newton iteration. In scratch copies of the mutual bench's short run (scan 2, 28 us, tt, three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the whole top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499, so the row drivers took about a third of the analysis time and a quarter of each iteration's cost.
+That CI took 10675 s (177.9 minutes) and 1212 core-minutes of CPU time, against the budget of 106.2 minutes and 708 core-minutes and past CI's 120-minute limit, so CI stays on signoff/pending (ci_time). The core configuration ended SIGNOFF PASS and the mutual one SIGNOFF OPEN with only mutual_hold_50pf open (11.228 mV, pending), both planted faults of the core and the mutual one caught. The schematic configuration ended SIGNOFF FAIL on the three flow rows alone: the flow bench, started beside 12 ngspice runs, had not ended after its 3 minutes (it takes 140 s alone here), so its minutes are now 10; its other 29 rows passed (among them the counts 12, 7, 3 and 0, the separations 2, 2 and 3, offset sigmas of 4.38, 4.48 and 4.27 mV and 44.62 uW, as in the datasheet), and its three faults were caught; the other figures were not compared one by one. No CI was run after that change. The longest runs were the mutual bench's scan 0 and scan 1's 50 pF deck (125.7 and 125.4 minutes, with scan 1's 10 pF deck at 83.3), the model bench's corners (117 to 121 minutes as one command each, their decks one at a time) and the power bench (46.6 minutes, the replay 37.8 of them), whose window run started only at 116 minutes, after the schematic configuration's other locked rows, and whose replay ended at 163. The configurations' rows took 9780 s (schematic), 7542 s (mutual) and 10290 s (core). The same CI took 10216 s and 1050 core-minutes on 1278e85 (2026-12-26, 294 s window, AMD EPYC cores, the old shares and scan 1 as one run) and 5303 s and 589 core-minutes on f7c9d58 at a 174 s window.
 
-Five attempts on the window's cost are recorded (doc/failures.md):
+The mutual bench's windows cost 14.5 reference windows each in that CI, against about 1.7 for a window of the receive channel beside them: a mutual window is 64 cycles with a settle of 48 before the first, and the analog top's hold buffer and row drivers add to every Newton iteration. The bench now runs two of the eight row drivers (Mutual mode), which took about 15 % off scan 2 side by side with the whole top (665 s against 785 s, 2026-12-27). Earlier, in scratch copies of scan 2 on the whole top (three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499.
+
+Six attempts on the window's cost are recorded (doc/failures.md):
 
 | Attempt | Outcome |
 |---|---|
@@ -365,6 +369,7 @@ Five attempts on the window's cost are recorded (doc/failures.md):
 | 3. trtol 7 and xtrtol 7 after the excursion mends | the reference window ran in 142 s beside ten other runs, but the table deck stalled at every corner and the pair deck at tt and slow; not adopted |
 | 4. The mutual mode's blocks kept out of the self-mode benches, and the phase generator's sharpener and late phases out of the receive channel | one table window at tt in 164 s against 200 s with all of the mode in the channel (scratch runs side by side, 2026-12-25); kept |
 | 5. ngspice's settings on a slower machine: KLU, a ten times looser chgtol with and without a 2 ns step limit, and the trapezoidal rule at trtol 1 | KLU took twice as long; chgtol 1e-13 stalled in 2 to 5 of 8 of CI's runs; the trapezoidal rule ran a window in about a fifth less time with the same decisions but stalled in 5 of 148 runs of a clean-clone CI (2026-12-27); none adopted |
+| 6. The step limit of 10 ns raised to 30 and 100 ns (the reference deck, 2026-12-27) | 30 ns took as long, with 3 % fewer accepted steps; 100 ns stalled at 31 us; not adopted |
 
 ### Run order and cores
 

@@ -223,3 +223,16 @@ Settings tried on scratch copies of the CI's decks (2026-12-27, up to nine runs 
 | trapezoidal rule, reltol 1e-4, trtol 1 | 8 us of the table deck in 35 s against 48 s for Gear order 2 side by side, 12 us of the mutual bench in 229 s against 258 s; one table window's 32 decisions the same and Vx within 6 uV. The same 8 of the CI's runs (table at slow and fast, pair at slow, ripple at slow and 10 kHz, the model bench's first scan at slow, the core's pair at fast, the whole top at tt, the power replay at tt) ran side by side without a stall, all 768 decisions of the seven window runs and every count the same as in the CI of 1278e85, margins within 0.014 mV, and the replay's DVDD power 1.605 uW against 1.603. But in the clean-clone CI of cd9f90b at this setting, 5 of the first 148 runs stalled: the model bench's scans 1 and 2 and share 2 at slow and the core's pair at slow (extracted core), and pair sample 15 at tt (schematic). That CI was stopped after 70 minutes and the setting taken back |
 
 So the benches stay at Gear order 2, reltol 1e-4 and trtol 1, and no setting tried reaches CI's 120 minutes on this machine. Two changes to the order of the runs stay, as they change no figure. The mutual bench's scan 1 ran the 50 pF column and then the 10 pF column in one run of 295 us, 153.8 minutes in the CI of 1278e85; its columns now run at once as two decks of 181 and 117 us under one command (benches/mutual.py), each from its own column reset. And the configurations' shares of the cores come from a schedule of that CI's measured runs (each run's CPU time taken as its wall time times its share of the cores while it ran, the queues in signoff's order, faults after rows). That schedule reproduces the measured end (168.4 minutes against 167.9 for the last run), ends at 161 minutes with the split scan and the old shares, and at 148 minutes with six schematic, three core and three mutual runs at once (up to 13 ngspice runs on 8 cores), all at that CI's speed: so CI ends within 120 minutes only where the window costs less than about 230 s. These are estimates of a model of the schedule, not runs.
+
+On 2026-12-27 the window took 295 s alone (`make reference`, 11:00 UTC, a machine with Intel Xeon cores at 2.0 GHz in place of the AMD EPYC of the runs above). Three more checks were made on scratch copies:
+
+| Check | Result |
+|---|---|
+| The step limit: the reference deck at 10, 30 and 100 ns, three copies side by side | 10 ns: 371 s, 38,151 accepted and 15,236 rejected steps, 176,309 Newton iterations; 30 ns: 379 s, 37,122 accepted steps, 174,190 iterations; 100 ns: "timestep too small" at 31 us. The 10 ns limit binds few steps, so it stays |
+| Sharing the cores: 8 us of the table deck, one, four and eight copies at once | 65 s alone, 59 to 75 s (mean 66) with four and 62 to 72 s (mean 66) with eight: the eight cores scale, so CI's length is set by its core-minutes and not by runs that slow each other |
+| The mutual bench on two of the eight row drivers (Mutual mode in the README) | scan 2 at tt in 665 s against 785 s on the whole top, and the hold 0.793 mV against 0.791, side by side with a third run whose six idle rows were left out without their load (656 s, 0.792 mV); kept, as the architecture's short deck |
+
+
+## The flow bench's time-out under CI's load
+
+In the clean-clone CI of 3a76a11 (2026-12-27, a 295 s reference window) the flow bench had not ended after its 3 minutes, so rows flow_setup_slack, flow_hold_slack and flow_violations got no value and the schematic configuration failed on them alone. OpenROAD ran there beside 12 ngspice runs on 8 cores, and its 3 minutes came from 71 s on 2026-12-25 on a faster machine with little beside it. Alone on this machine after `make rtl` it took 140 s and met all three rows (377.8 ns setup slack, 0.187 ns hold slack, no violation; `signoff sim signoff/taycap.toml flow`). Its minutes are now that time times 2.4 and times 13/8 for up to 13 runs on 8 cores, 10 minutes. No CI was run after the change.
