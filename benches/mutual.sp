@@ -4,35 +4,27 @@ taycap mutual: RX columns with a settle and 64-cycle windows, code 3
 * column scan's rows take both runs (benches/mutual.py). scan 2 runs 24 cycles of the 10 pF
 * column and reads the hold over its last 12. Every scan starts with a column reset.
 .param scan=0
-.include ../spice/channel.sp
-.include ../spice/rxhold.sp
-.include ../spice/latephase.sp
-.include ../spice/txdrive.sp
+.include ../spice/taycap.sp
 .include bench_sources.inc
 .include logic_pins.inc
 
 * THE ANALOG TOP WITH TWO ROWS
 * spice/taycap.sp with rows 0 and 1 of its eight row drivers, the two that the scans drive:
-* the channel, the hold buffer, the late phases and the drivers' control block are the
-* top's own, wired as there. Rows 2 to 7 stay idle in every scan, so only their inputs
-* are kept, as the load they put on fire and on the row decode. Each is the charge that
-* the six idle txrow blocks draw over a full 3.3 V edge at tt (rows 2 to 7 alone with 1 ns
-* edges and row 0 selected, 2026-12-27): 73.2 fC on fire, 22.2 fF, and 62.7 fC on row0 or
-* row0_n, 19.0 fF for three inputs, 6.3 fF an input. Scan 2 at tt took 665 s so against
-* 785 s with all eight rows, and held within 0.793 mV against 0.791 (signoff sim, both
-* beside each other, 2026-12-27).
+* the top's receive side (taycap_rx) and the drivers' control block (txcontrol) with two
+* of its txrow blocks, wired as in txdrive. Rows 2 to 7 stay idle in every scan, so only
+* their inputs are kept, as the load they put on fire and on the row decode. Each is the
+* charge that the six idle txrow blocks draw over a full 3.3 V edge at tt (rows 2 to 7
+* alone with 1 ns edges and row 0 selected, 2026-12-27): 73.2 fC on fire, 22.2 fF, and
+* 62.7 fC on row0 or row0_n, 19.0 fF for three inputs, 6.3 fF an input. Scan 2 at tt took
+* 665 s so against 785 s with all eight rows, and held within 0.793 mV against 0.791
+* (signoff sim, both beside each other, 2026-12-27).
 .subckt taycap_rows01 e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode row0 row1 row2
 + tx0 tx1 dout clkout rstout avdd avss dvdd dvss
-xchan e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode hold ph2z_late
-+ x d ph1 ph1b ph2 ph2b dout clkout rstout avdd avss dvdd dvss channel
-xrxh x e0 e1 e2 e3 hold sel0 sel1 ph1 ph1b ph2 ph2b mode ibias avdd avss rxhold
-xlate ph1 ph2 mode ph1_late ph2_late ph2z_late avdd avss latephase
+xrx e0 e1 e2 e3 clk rst vth ibias code0 code1 code2 sel0 sel1 mode
++ d ph1_late ph2_late dout clkout rstout avdd avss dvdd dvss taycap_rx
 xcontrol fire row0 row0_n row1 row1_n row2 row2_n d ph1_late ph2_late mode avdd avss txcontrol
 xrow0 tx0 fire row2_n row1_n row0_n avdd avss txrow
 xrow1 tx1 fire row2_n row1_n row0 avdd avss txrow
-xcwh hold avss cparasitic c=5f
-xcwt x avss cparasitic c=4f
-xcwd d avss cparasitic c=4f
 * rows 2 to 7: fire six times; row0 in rows 3, 5 and 7, row0_n in 2, 4 and 6, row1 in
 * 2, 3, 6 and 7, row1_n in 4 and 5, row2 in 4 to 7, row2_n in 2 and 3
 xidle_fire fire avss cparasitic c=22.2f
@@ -92,7 +84,7 @@ rsel1 sel1_src sel1 10k
 .csparam logic_high = 1
 .csparam shifted_high = {dvdd}
 .control
-save v(xtop.x) v(xtop.xchan.xsam.y) v(e0) v(e1) v(e2) v(dout) v(clkout)
+save v(xtop.xrx.x) v(xtop.xrx.xchan.xsam.y) v(e0) v(e1) v(e2) v(dout) v(clkout)
 save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(ready)
 save v(avdd_src) v(dvdd_src) i(vmeas_avdd) i(vmeas_dvdd)
 
@@ -163,8 +155,8 @@ while window < windows
     * Hold error: RX and y at the end of ph1 against x at the end of the previous ph2
     let before = begin - 2n
     let held_at = begin + 495n
-    meas tran tracked find v(xtop.x) at=$&before
-    meas tran y_held find v(xtop.xchan.xsam.y) at=$&held_at
+    meas tran tracked find v(xtop.xrx.x) at=$&before
+    meas tran y_held find v(xtop.xrx.xchan.xsam.y) at=$&held_at
     if wire = 0
       meas tran rx_held find v(e0) at=$&held_at
     end

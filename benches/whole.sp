@@ -31,7 +31,7 @@ ctx6 tx6 0 20p
 ctx7 tx7 0 20p
 
 .control
-set probe_x = xtop.x
+set probe_x = xtop.xrx.x
 .endc
 .csparam windows = 1
 .csparam tmax = 10n

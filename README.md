@@ -136,11 +136,11 @@ All benches integrate with Gear order 2 at reltol 1e-4 and trtol 1, with a 10 ns
 
 ### Receive channel and analog top
 
-The analog top, spice/taycap.sp, is the receive channel (spice/channel.sp) with the mutual mode's hold buffer, late phases and row drivers beside it. In self mode those three blocks are idle: their outputs sit at 0 and they load the channel's nets only by junctions and gates (the track switch on x, the hold switches on e0..e3, one gate on d and the switch gates on the phases). ngspice evaluates every MOS device at every Newton iteration, switching or not, so the self-mode benches run the receive channel alone, and one window of the whole top in self mode (bench whole, 20 pF at code 2, tt) holds that it counts as the channel does (row whole_count_20pf, the count table's 20 pF band). doc/failures.md gives the costs that led to this split.
+The analog top, spice/taycap.sp, is the receive channel (spice/channel.sp) with the mutual mode's hold buffer, late phases and row drivers beside it; the first three and their wire loads form its receive side (taycap_rx), which the mutual bench shares. In self mode those three blocks are idle: their outputs sit at 0 and they load the channel's nets only by junctions and gates (the track switch on x, the hold switches on e0..e3, one gate on d and the switch gates on the phases). ngspice evaluates every MOS device at every Newton iteration, switching or not, so the self-mode benches run the receive channel alone, and one window of the whole top in self mode (bench whole, 20 pF at code 2, tt) holds that it counts as the channel does (row whole_count_20pf, the count table's 20 pF band). doc/failures.md gives the costs that led to this split.
 
 ### Mutual mode
 
-The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs the analog top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, and TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own. It is the short deck of the architecture (Mutual-capacitance mode): the scans drive rows 0 and 1 only, so the deck's top (taycap_rows01) is spice/taycap.sp with the row drivers' control block (txcontrol) and rows 0 and 1 (txrow) of the eight, and the six idle rows' inputs stand as the load that they put on fire and on the row decode, 22.2 fF on fire and 6.3 fF an input on the decode lines. Those are the charges that the six idle txrow blocks drew over a 3.3 V edge at tt with 1 ns edges and row 0 selected (73.2 fC on fire, 62.7 fC on row0 or row0_n; scratch deck, 2026-12-27). The whole bench runs the top with all eight drivers. Side by side at tt, scan 2 took 665 s on this top against 785 s on the whole top, with a hold of 0.793 mV against 0.791 (`signoff sim signoff/mutual.toml mutual --at scan=2`, 2026-12-27). Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 is two ngspice runs that the command starts at once: the 50 pF column with row 0 twice, and the 10 pF column with row 0 once (deck scan 3), each from its own column reset; the command judges the 10 pF count against both 50 pF counts. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
+The mutual bench (benches/mutual.sp, run by the command benches/mutual.py) runs the analog top at code 3 with M = 64 on a panel as the frame will see it: RX columns of 10, 20, 50 and 20 pF on e0 to e3, each including its Cm to the six rows held at 0, and TX row 0 with 2.0 pF and row 1 with 1.7 pF to every column and 20 pF of their own. It is the short deck of the architecture (Mutual-capacitance mode): the scans drive rows 0 and 1 only, so the deck's top (taycap_rows01) is spice/taycap.sp's receive side (taycap_rx: the receive channel, the hold buffer, the late phases and their wire loads) with the row drivers' control block (txcontrol) and rows 0 and 1 (txrow) of the eight, and the six idle rows' inputs stand as the load that they put on fire and on the row decode, 22.2 fF on fire and 6.3 fF an input on the decode lines. Those are the charges that the six idle txrow blocks drew over a 3.3 V edge at tt with 1 ns edges and row 0 selected (73.2 fC on fire, 62.7 fC on row0 or row0_n; scratch deck, 2026-12-27). The whole bench runs the top with all eight drivers. Side by side at tt, scan 2 took 665 s on this top against 785 s on the whole top, with a hold of 0.793 mV against 0.791 (`signoff sim signoff/mutual.toml mutual --at scan=2`, 2026-12-27). Each column starts with a column reset (rst for cycle 0, which closes S5), a settle of 48 cycles that the counter discards, and then windows of 64 cycles back to back. Run scan 0 scans the 20 pF column with row 0 and then row 1, whose pins change in the ph1 of the second window's first cycle. Run scan 1 is two ngspice runs that the command starts at once: the 50 pF column with row 0 twice, and the 10 pF column with row 0 once (deck scan 3), each from its own column reset; the command judges the 10 pF count against both 50 pF counts. Each count is checked against the down-shifted decisions of its own window. The hold error is the largest gap, over every cycle of a window, between RX or y at the end of ph1 (495 ns into the cycle) and x 2 ns before the cycle starts, where the buffer's track switch opens. Power is taken over scan 0's first window from both supplies, the bias included and the threshold divider not; the counter runs in Icarus, so its own DVDD current (about 1.6 uW in self mode) is not in it.
 
 | Row | Figure | Limit | z-domain |
 |---|---|---|---|
