@@ -325,40 +325,40 @@ The logic command bench (benches/logic.sh) runs the self-checking bench benches/
 
 ## Run time
 
-CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation; on another machine both scale by its own window, and the summed time is also held to 110 core-minutes for each core at the machine's own speed. The window took 294 s alone on this machine before the CI run below (`make reference`, 2026-12-26, 22:28 UTC; 174 s earlier that day, 145 s on 2026-12-25), so the budget is 105.8 minutes and 705.6 core-minutes. On 2026-12-27 it took 281 s and then 278 s (budget 100.1 minutes and 667.2 core-minutes at 278 s). .ci/run scales its printed table by 174 s unless REFERENCE_WINDOW_S is set.
+CI's budget is scaled by a reference window: the table deck cut to its 10 pF window at tt, run alone (`make reference`). On the reference machine that window costs 125 s, and CI may take 45 minutes of wall time and 300 core-minutes of simulation; on another machine both scale by its own window, and the summed time is also held to 110 core-minutes for each core at the machine's own speed. On 2026-12-27 at 17:31 UTC the window took 161 s alone (`make reference`, first thing on a machine of 8 AMD EPYC cores), so the budget is 58.0 minutes and 386.4 core-minutes. The same window took 295 s that morning on a machine of 8 Intel Xeon cores at 2.0 GHz, 294 s, 281 s and 278 s on 2026-12-26 and 2026-12-27, 174 s earlier on 2026-12-26 and 145 s on 2026-12-25: the machines here differ by up to about two times. .ci/run scales its printed table by 161 s unless REFERENCE_WINDOW_S is set.
 
-Commits 1278e85, c1cf50f, cd9f90b and 5daf44a, named here and in doc/failures.md, were states whose CI ran past 120 minutes and never reached main; their changes are in commit b0d5a6f. On 2026-12-27 at 11:00 UTC the window took 295 s alone (`make reference`, a machine of 8 Intel Xeon cores at 2.0 GHz), so the budget is 106.2 minutes and 708 core-minutes.
+Commits 1278e85, c1cf50f, cd9f90b and 5daf44a, named here and in doc/failures.md, were states whose CI ran past 120 minutes and never reached main; their changes are in commit b0d5a6f. The clean-clone CI of 3a76a11 took 177.9 minutes at a 295 s window (Intel Xeon cores), so the state of commits b0d5a6f to 011c969 did not reach main then.
 
-The clean-clone CI of 3a76a11 (8 cores, 2026-12-27, empty HOME, the shared folder read-only, nothing else on the machine) gave this table, scaled by 295 s (`python3 scripts/run_times.py build/signoff --reference 295` on that run's folder). Core-minutes are each run's wall time, so with up to 13 ngspice runs on 8 cores they include the waits of the runs beyond the cores; the CPU time of the whole CI was 1212 core-minutes.
+The clean-clone CI of 3ee07e5 (8 cores, 2026-12-27, 17:33 to 18:56 UTC, empty HOME, the shared folder read-only, nothing else on the machine) gave this table, scaled by 161 s (`python3 scripts/run_times.py build/signoff --reference 161`, as .ci/run printed it). Core-minutes are each run's wall time, so with up to 13 ngspice runs on 8 cores they include the waits of the runs beyond the cores; the CPU time of the whole CI was 559 core-minutes (`/usr/bin/time`, user and system).
 
 | Configuration | Bench | Runs | Windows | Core-minutes | Seconds a window | Per reference window |
 |---|---|---|---|---|---|---|
-| core | excursion | 9 | 0 | 11.5 |  |  |
-| core | faults | 3 | 0 | 3.4 |  |  |
-| core | model | 36 | 27 | 354.8 | 789 | 2.67 |
-| core | model_check | 3 | 0 | 3.5 |  |  |
-| core | offset | 90 | 0 | 51.2 |  |  |
-| core | pair | 3 | 6 | 64.2 | 642 | 2.18 |
-| core | sampler | 8 | 0 | 25.7 |  |  |
-| mutual | faults | 1 | 0 | 13.7 |  |  |
-| mutual | mutual | 4 | 5 | 356.2 | 4274 | 14.49 |
-| mutual | rxhold_loop | 6 | 0 | 0.2 |  |  |
-| mutual | txdrive | 4 | 0 | 2.1 |  |  |
-| mutual | whole | 1 | 1 | 22.7 | 1364 | 4.62 |
-| taycap | excursion | 9 | 0 | 12.3 |  |  |
-| taycap | faults | 2 | 0 | 5.2 |  |  |
+| core | excursion | 9 | 0 | 7.1 |  |  |
+| core | faults | 3 | 0 | 2.1 |  |  |
+| core | model | 36 | 27 | 156.3 | 347 | 2.16 |
+| core | model_check | 3 | 0 | 2.2 |  |  |
+| core | offset | 90 | 0 | 23.6 |  |  |
+| core | pair | 3 | 6 | 30.2 | 302 | 1.87 |
+| core | sampler | 8 | 0 | 15.2 |  |  |
+| mutual | faults | 1 | 0 | 6.6 |  |  |
+| mutual | mutual | 4 | 5 | 152.6 | 1832 | 11.38 |
+| mutual | rxhold_loop | 6 | 0 | 0.1 |  |  |
+| mutual | txdrive | 4 | 0 | 0.9 |  |  |
+| mutual | whole | 1 | 1 | 9.8 | 590 | 3.66 |
+| taycap | excursion | 9 | 0 | 6.4 |  |  |
+| taycap | faults | 2 | 0 | 3.6 |  |  |
 | taycap | noise | 3 | 0 | 0.0 |  |  |
-| taycap | offset | 90 | 0 | 33.8 |  |  |
-| taycap | pair | 19 | 38 | 340.6 | 538 | 1.82 |
-| taycap | power | 2 | 1 | 46.6 | 2795 | 9.48 |
-| taycap | ripple | 12 | 28 | 235.5 | 505 | 1.71 |
-| taycap | sampler | 14 | 0 | 65.7 |  |  |
-| taycap | table | 3 | 12 | 99.5 | 498 | 1.69 |
-| all | | 322 | 118 | 1748.4 | | |
+| taycap | offset | 90 | 0 | 15.5 |  |  |
+| taycap | pair | 19 | 38 | 154.4 | 244 | 1.51 |
+| taycap | power | 2 | 1 | 24.8 | 1486 | 9.23 |
+| taycap | ripple | 12 | 28 | 99.4 | 213 | 1.32 |
+| taycap | sampler | 14 | 0 | 28.6 |  |  |
+| taycap | table | 3 | 12 | 44.1 | 221 | 1.37 |
+| all | | 322 | 118 | 783.3 | | |
 
-That CI took 10675 s (177.9 minutes) and 1212 core-minutes of CPU time, against the budget of 106.2 minutes and 708 core-minutes and past CI's 120-minute limit, so CI stays on signoff/pending (ci_time). The core configuration ended SIGNOFF PASS and the mutual one SIGNOFF OPEN with only mutual_hold_50pf open (11.228 mV, pending), both planted faults of the core and the mutual one caught. The schematic configuration ended SIGNOFF FAIL on the three flow rows alone: the flow bench, started beside 12 ngspice runs, had not ended after its 3 minutes (it takes 140 s alone here), so its minutes are now 10; its other 29 rows passed (among them the counts 12, 7, 3 and 0, the separations 2, 2 and 3, offset sigmas of 4.38, 4.48 and 4.27 mV and 44.62 uW, as in the datasheet), and its three faults were caught; the other figures were not compared one by one. No CI was run after that change. The longest runs were the mutual bench's scan 0 and scan 1's 50 pF deck (125.7 and 125.4 minutes, with scan 1's 10 pF deck at 83.3), the model bench's corners (117 to 121 minutes as one command each, their decks one at a time) and the power bench (46.6 minutes, the replay 37.8 of them), whose window run started only at 116 minutes, after the schematic configuration's other locked rows, and whose replay ended at 163. The configurations' rows took 9780 s (schematic), 7542 s (mutual) and 10290 s (core). The same CI took 10216 s and 1050 core-minutes on 1278e85 (2026-12-26, 294 s window, AMD EPYC cores, the old shares and scan 1 as one run) and 5303 s and 589 core-minutes on f7c9d58 at a 174 s window.
+That CI took 4953 s (82.6 minutes) and 559 core-minutes of CPU time, within CI's 120-minute limit but against a budget of 58.0 minutes and 386.4 core-minutes, so CI stays on signoff/pending (ci_time). The schematic and core configurations ended SIGNOFF PASS (32 of 32 and 18 of 18 rows) and the mutual one SIGNOFF OPEN with only mutual_hold_50pf open (11.228 mV, pending); all six planted faults were caught. The figures that the reports and the mutual bench print were compared with the datasheet's where it gives them (the counts 12, 7, 3 and 0, the offset sigmas from 4.27 to 4.48 mV on the schematic and from 3.26 to 3.29 mV extracted, 44.62 uW, the flow's slacks, every figure of the mutual table, the hold buffer's phase margins and the row drivers' edges) and none moved; per-corner figures that the reports do not print were not compared. From the first run's start (17:35 UTC), the mutual bench's scan 0 and scan 1's 50 pF deck ended at 53.3 and 53.1 minutes (scan 1's 10 pF deck at 36.5), the model bench's corners ran from 18 minutes to 69 to 71 minutes (three scans of 12 to 13 minutes, then the share decks, one deck at a time), and the power bench's window started at 51.8 minutes, after the schematic configuration's other locked rows, its replay ending at 76.6 minutes (21.3 minutes); the core configuration's sampler, model_check, excursion and fault runs came last. The configurations' rows took 4596 s (schematic), 3197 s (mutual) and 4712 s (core), and their faults 113, 396 and 130 s. Earlier clean-clone CIs of nearly the same work: 10675 s and 1212 core-minutes on 3a76a11 at a 295 s window (Intel Xeon), 10216 s and 1050 core-minutes on 1278e85 at 294 s, 5303 s and 589 core-minutes on f7c9d58 at 174 s. CI's length follows the machine's window: at about 230 s a window it would reach the 120 minutes, and on 2 cores, where its 559 core-minutes would run one configuration after another, it cannot end within them at any window seen here.
 
-The mutual bench's windows cost 14.5 reference windows each in that CI, against about 1.7 for a window of the receive channel beside them: a mutual window is 64 cycles with a settle of 48 before the first, and the analog top's hold buffer and row drivers add to every Newton iteration. The bench now runs two of the eight row drivers (Mutual mode), which took about 15 % off scan 2 side by side with the whole top (665 s against 785 s, 2026-12-27). Earlier, in scratch copies of scan 2 on the whole top (three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499.
+The mutual bench's windows cost 11.4 reference windows each in that CI, against 1.3 to 1.5 for a window of the receive channel beside them: a mutual window is 64 cycles with a settle of 48 before the first, and the analog top's hold buffer and row drivers add to every Newton iteration. The bench now runs two of the eight row drivers (Mutual mode), which took about 15 % off scan 2 side by side with the whole top (665 s against 785 s, 2026-12-27). Earlier, in scratch copies of scan 2 on the whole top (three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499.
 
 Six attempts on the window's cost are recorded (doc/failures.md):
 

@@ -184,7 +184,7 @@ In mutual mode the channel measures the mutual capacitance Cm between the select
 
 The density of one-decisions is D = 1 - Cs/Cm, and a window of M cycles counts about M (1 - Cs/Cm). The count is ratiometric in AVDD and does not depend on Crx, on the comparator's offset or on vth; it falls as a finger lowers Cm. The hold buffer's own error e adds (Crx + Cs + Cpy) e to x every cycle and moves D by about (Crx + Cs) e/(Cm AVDD), so 2 mV at Crx 50 pF is one count at M = 64. x is reset only at the start of an RX column, and the counter discards a settle of 48 cycles after it.
 
-The figures below are schematic figures at tt (code 3, M = 64), with the z-domain count beside each. The slow and fast corners, the Cm range, the buffer's offset under mismatch and the model's mutual mode are not run yet (signoff/pending). The mutual bench now runs the analog top with row drivers 0 and 1 and the six idle rows' inputs as a load (README, Mutual mode); the clean-clone CI of 3a76a11 on that deck (2026-12-27, which ran past CI's 120 minutes) gave every figure of this table to the digits shown, with holds of 0.794, 3.337 and 11.228 mV and 382.9 uW.
+The figures below are schematic figures at tt (code 3, M = 64), with the z-domain count beside each. The slow and fast corners, the Cm range, the buffer's offset under mismatch and the model's mutual mode are not run yet (signoff/pending). The mutual bench now runs the analog top with row drivers 0 and 1 and the six idle rows' inputs as a load (README, Mutual mode); the clean-clone CI of 3ee07e5 on that deck (2026-12-27) gave every figure of this table to the digits shown, with holds of 0.794, 3.337 and 11.228 mV and 382.9 uW.
 
 | Figure | Limit | Transistors, tt | z-domain | Run |
 |---|---|---|---|---|
