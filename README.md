@@ -356,7 +356,7 @@ The clean-clone CI of 3ee07e5 (8 cores, 2026-12-27, 17:33 to 18:56 UTC, empty HO
 | taycap | table | 3 | 12 | 44.1 | 221 | 1.37 |
 | all | | 322 | 118 | 783.3 | | |
 
-That CI took 4953 s (82.6 minutes) and 559 core-minutes of CPU time, within CI's 120-minute limit but against a budget of 58.0 minutes and 386.4 core-minutes, so CI stays on signoff/pending (ci_time). The schematic and core configurations ended SIGNOFF PASS (32 of 32 and 18 of 18 rows) and the mutual one SIGNOFF OPEN with only mutual_hold_50pf open (11.228 mV, pending); all six planted faults were caught. The figures that the reports and the mutual bench print were compared with the datasheet's where it gives them (the counts 12, 7, 3 and 0, the offset sigmas from 4.27 to 4.48 mV on the schematic and from 3.26 to 3.29 mV extracted, 44.62 uW, the flow's slacks, every figure of the mutual table, the hold buffer's phase margins and the row drivers' edges) and none moved; per-corner figures that the reports do not print were not compared. From the first run's start (17:35 UTC), the mutual bench's scan 0 and scan 1's 50 pF deck ended at 53.3 and 53.1 minutes (scan 1's 10 pF deck at 36.5), the model bench's corners ran from 18 minutes to 69 to 71 minutes (three scans of 12 to 13 minutes, then the share decks, one deck at a time), and the power bench's window started at 51.8 minutes, after the schematic configuration's other locked rows, its replay ending at 76.6 minutes (21.3 minutes); the core configuration's sampler, model_check, excursion and fault runs came last. The configurations' rows took 4596 s (schematic), 3197 s (mutual) and 4712 s (core), and their faults 113, 396 and 130 s. Earlier clean-clone CIs of nearly the same work: 10675 s and 1212 core-minutes on 3a76a11 at a 295 s window (Intel Xeon), 10216 s and 1050 core-minutes on 1278e85 at 294 s, 5303 s and 589 core-minutes on f7c9d58 at 174 s. CI's length follows the machine's window: at about 230 s a window it would reach the 120 minutes, and on 2 cores, where its 559 core-minutes would run one configuration after another, it cannot end within them at any window seen here.
+That CI took 4953 s (82.6 minutes) and 559 core-minutes of CPU time, within CI's 120-minute limit but against a budget of 58.0 minutes and 386.4 core-minutes, so CI stays on signoff/pending (ci_time). The schematic and core configurations ended SIGNOFF PASS (32 of 32 and 18 of 18 rows) and the mutual one SIGNOFF OPEN with only mutual_hold_50pf open (11.228 mV, pending); all six planted faults were caught. The figures that the reports and the mutual bench print were compared with the datasheet's where it gives them (the counts 12, 7, 3 and 0, the offset sigmas from 4.27 to 4.48 mV on the schematic and from 3.26 to 3.29 mV extracted, 44.62 uW, the flow's slacks, every figure of the mutual table, the hold buffer's phase margins and the row drivers' edges) and none moved; per-corner figures that the reports do not print were not compared. From the first run's start (17:35 UTC), the mutual bench's scan 0 and scan 1's 50 pF deck ended at 53.3 and 53.1 minutes (scan 1's 10 pF deck at 36.5), the model bench's corners ran from 18 minutes to 69 to 71 minutes (three scans of 12 to 13 minutes, then the share decks, one deck at a time), and the power bench's window started at 51.8 minutes, after the schematic configuration's other locked rows, its replay ending at 76.6 minutes (21.3 minutes); the core configuration's sampler, model_check, excursion and fault runs came last. The configurations' rows took 4596 s (schematic), 3197 s (mutual) and 4712 s (core), and their faults 113, 396 and 130 s. Earlier clean-clone CIs: 10675 s and 1212 core-minutes on 3a76a11 at a 295 s window (Intel Xeon), 10216 s and 1050 core-minutes on 1278e85 at 294 s, 5303 s and 589 core-minutes on f7c9d58 at 174 s. Scaled by the window (an estimate, not a run), it would reach the 120 minutes at about 230 s a window, and on 2 cores, where its 559 core-minutes would run one configuration after another, it cannot end within them at any window seen here.
 
 The mutual bench's windows cost 11.4 reference windows each in that CI, against 1.3 to 1.5 for a window of the receive channel beside them: a mutual window is 64 cycles with a settle of 48 before the first, and the analog top's hold buffer and row drivers add to every Newton iteration. The bench now runs two of the eight row drivers (Mutual mode), which took about 15 % off scan 2 side by side with the whole top (665 s against 785 s, 2026-12-27). Earlier, in scratch copies of scan 2 on the whole top (three side by side beside the last runs of the CI of eacd8c3, 2026-12-26), the top took 440 s of analysis for 195,442 iterations, without the row drivers 289 s for 172,139, and without the hold buffer 352 s for 194,499.
 
